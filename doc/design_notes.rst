@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with what caused
+it and how it was fixed. Figures are from the schematic, at the corner named.
+
+Transconductor bias current
+---------------------------
+
+The plan's 0.55 to 0.65 mA per transconductor side gave too little gain for
+the gate size we could afford. The sg13_hv NMOS reaches a g_m/I_D of only 8 to
+10 at these currents with 160 um of width, so we dropped to 0.5 mA a side and
+raised the loads to 1.5 kohm, which keeps the 0.75 V load drop. A sweep of
+the pair at typical gave an undegenerated core gain of 14.0 dB at 0.5 mA
+against 13.5 dB at 0.6 mA for the same width.
+
+Tail sink in triode
+-------------------
+
+With 25 tail units the transconductor drew 0.885 mA instead of 1.0 mA at
+typical (rf_gm block bench). Each w=5u l=1u unit sits at 0.28 V, under its
+0.31 V saturation voltage, and carries 35 uA instead of the 40 uA of the
+reference diode. We went to 28 units. The tail still works in triode, so its
+current follows the tail node and it rejects common mode less well. The
+double-balanced quad rejects the common mode anyway.
+
+Coupling capacitor undersized
+-----------------------------
+
+A 2.4 pF RF coupling capacitor lost 0.76 dB at typical. It was sized from the
+0.15 pF intrinsic gate capacitance that the model reports, which leaves out
+the overlaps. The gate shows about 0.25 pF with degeneration, so we moved to
+52 um by 52 um (4.06 pF), which loses 0.40 to 0.52 dB over the corners.
+
+Polyphase filter nulls
+----------------------
+
+With lo_p driving the 0 and 90 degree nodes and lo_n the others, a hand model
+with ideal parts gave 1.7 degrees of phase error at typical for nulls at 1.9
+and 3.1 GHz, over the 1.5 degrees we allow the filter. The spread of the nulls
+that is best over the band and the +21 and -19 percent RC corners is near
+2.03 and 2.85 GHz. We placed them at 2.0 and 2.9 GHz to leave room for the
+capacitance that layout will add, and the filter's bench reads at most 0.98
+degrees at typical and 0.46 degrees at the other corners.
+
+Reference start-up too slow
+---------------------------
+
+With PMOS mirror units of w=20u l=2u the reference took 390 to 410 ns to
+settle at typical, because the mirror gate carries 18 gates (about 3.5 pF).
+Units of w=10u l=1u at the same W/L brought it to 72 to 150 ns at every corner.
+
+A start-up pull-down of w=0.6u l=20u drew 4.9 uA against a sense unit of only
+7 uA at slow_cold, leaving the start-up decision thin. A w=0.4u l=40u pull-down
+draws 1.6 uA.
+
+Without the start-up device the reference stays dead (73 nA at typical), so
+the device is needed.
+
+Whole-circuit start-up over 1 us
+--------------------------------
+
+The reference alone settled in 121 ns, but the whole mixer took 1.2 us to
+settle after a 100 ns supply ramp at typical (startup bench). The vgb replica
+ran at 30 uA and had to charge the four 4 pF RF coupling capacitors, about
+18 pC, through the 10 kohm gate-bias resistors. We run the replica at 90 uA
+(6 of the 32 pair fingers, with the degeneration and tail resistors scaled by
+one third), which brought the start-up to 516 ns at typical.
+
+Replica sink compliance
+-----------------------
+
+The sink under the vb_lo replica would have gone into triode at slow_hot if
+it were a copy of the tail unit (saturation voltage near 0.4 V). It is a
+separate w=40u l=2u mirror, at a cost of 40 uA.
+
+Supply step with uic
+--------------------
+
+A supply that steps to its full value at t=0 under uic stops ngspice with
+"timestep too small" at 10 ps, on the PMOS mirror gate. Every bench that
+starts from zero ramps the supply, and the others start from an operating
+point.
+
+False operating point in a frozen-LO run
+----------------------------------------
+
+A frozen-LO variant of the transconductor bench settled with vgb at -443 V
+and the pair off, and ngspice reported nothing. The flicker bench therefore
+reads the supply current at every frozen operating point and refuses to go on
+unless the mixer is running.
+
+Measurement of tones
+--------------------
+
+Projecting the LO onto a tone with ngspice's own integration over its uneven
+time steps read 0.08 degrees and 0.013 dB high against a 2 ps reference. The
+Python measurements integrate the straight-line interpolant exactly over
+windows of whole periods instead.

@@ -1,0 +1,120 @@
+"""Flattening of the simulated netlist, to find every device of a kind."""
+
+import os
+import re
+
+from .waveform import MeasureError
+
+
+def _logical_lines(path, seen):
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    seen = seen | {path}
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    with open(path) as handle:
+        raw = handle.read().split("\n")
+    for text in raw[1:] if path.endswith((".sp", ".cir")) else raw:
+        text = re.split(r"\s;|\s\$\s", text, maxsplit=1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}: continuation line with nothing to continue")
+            lines[-1] += " " + text[1:].strip()
+            continue
+        lines.append(text)
+    result = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include":
+            target = words[1].strip("'\"")
+            if "libs.tech" in target or "libs.ref" in target:
+                continue
+            if not os.path.isabs(target):
+                target = os.path.join(os.path.dirname(path), target)
+            result.extend(_logical_lines(target, seen))
+        else:
+            result.append(line)
+    return result
+
+
+def _parse(path):
+    subckts = {}
+    top = []
+    current = None
+    skip = 0
+    for line in _logical_lines(path, frozenset()):
+        words = line.lower().replace("=", " = ").split()
+        word = words[0]
+        if word == ".control":
+            skip += 1
+        elif word == ".endc":
+            skip -= 1
+        elif skip:
+            continue
+        elif word == ".subckt":
+            ports = []
+            for token in words[2:]:
+                if token in ("=", "params:") or "=" in token:
+                    break
+                ports.append(token)
+            if ports and len(words) > 2 + len(ports) and words[2 + len(ports)] == "=":
+                ports.pop()
+            current = (words[1], ports, [])
+        elif word == ".ends":
+            if current is None:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            subckts[current[0]] = current
+            current = None
+        elif word.startswith("x"):
+            (current[2] if current else top).append(_instance(line))
+    if current is not None:
+        raise MeasureError(f"{path}: .subckt {current[0]} is not closed")
+    return subckts, top
+
+
+def _instance(line):
+    words = line.lower().replace("=", " = ").split()
+    end = words.index("=") - 1 if "=" in words else len(words)
+    positional = words[1:end]
+    if len(positional) < 2:
+        raise MeasureError(f"cannot read instance line: {line}")
+    return words[0], positional[:-1], positional[-1]
+
+
+def leaf_instances(path):
+    """(hierarchical name, subcircuit, flattened nets) of every instance of a subcircuit
+    that the netlist does not define, such as the kit's devices."""
+    subckts, top = _parse(path)
+    found = []
+
+    def walk(instances, prefix, mapping, depth):
+        if depth > 20:
+            raise MeasureError("subcircuits nest more than 20 deep")
+        for name, nets, cell in instances:
+            flat = [mapping.get(net, net if net == "0" else prefix + net) for net in nets]
+            path_name = prefix + name
+            if cell in subckts:
+                _, ports, body = subckts[cell]
+                if len(ports) != len(flat):
+                    raise MeasureError(f"{path_name}: {len(flat)} nets for {len(ports)} ports of {cell}")
+                walk(body, path_name + ".", dict(zip(ports, flat)), depth + 1)
+            else:
+                found.append((path_name, cell, flat))
+
+    walk(top, "", {}, 0)
+    return found
+
+
+def npn_terminals(path):
+    """Collector, base and emitter nets of every npn13G2 in the netlist."""
+    devices = [
+        (name, nets[0], nets[1], nets[2])
+        for name, cell, nets in leaf_instances(path)
+        if cell.startswith("npn13g2")
+    ]
+    if not devices:
+        raise MeasureError(f"{path}: no npn13G2 found")
+    return devices

@@ -1,0 +1,29 @@
+"""Baseband DC offset, LO on and no RF."""
+
+import sys
+
+from . import tone, tran
+from .running import require_running
+from .waveform import MeasureError, report
+
+F_LO = 2.44e9
+WINDOW = (50e-9, 75e-9)
+
+
+def main():
+    data = tran.load("offset.txt")
+    lo = tran.lo_amplitudes(data, F_LO, WINDOW)
+    require_running(tran.supply_ma(data, WINDOW), lo)
+    time = data["time"]
+    for path in ("i", "q"):
+        wave = tran.differential(data, f"v({path}_p)", f"v({path}_n)")
+        report(f"offset_{path}_mv", 1e3 * tone.mean(time, wave, *WINDOW))
+    report("lo_i_v", lo[0])
+    report("lo_q_v", lo[1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"offset: {error}")

@@ -1,0 +1,4 @@
+deck that includes a broken cell file
+.include unclosed.spice
+x1 a b broken
+.end

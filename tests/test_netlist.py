@@ -1,0 +1,38 @@
+import os
+
+import pytest
+
+from meas.netlist import leaf_instances, npn_terminals
+from meas.waveform import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_every_npn_found_with_flattened_nets():
+    devices = npn_terminals(os.path.join(CASES, "nested.sp"))
+    assert len(devices) == 5
+    by_name = {name: (c, b, e) for name, c, b, e in devices}
+    assert by_name["xdut.xp1.xq1"] == ("out", "a", "xdut.tail")
+    assert by_name["xdut.xp2.xq2"] == ("out", "a", "xdut.tail")
+    assert by_name["xdut.xp2.xq1"] == ("vdd", "b", "xdut.tail")
+    assert by_name["xdut.xqref"] == ("vdd", "vdd", "xdut.ref")
+
+
+def test_kit_devices_stay_leaves():
+    cells = sorted(cell for _, cell, _ in leaf_instances(os.path.join(CASES, "nested.sp")))
+    assert cells == ["npn13g2"] * 5 + ["rppd"]
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(MeasureError, match="not closed"):
+        leaf_instances(os.path.join(CASES, "unclosed.sp"))
+
+
+def test_port_count_mismatch_fails():
+    with pytest.raises(MeasureError, match="nets for"):
+        leaf_instances(os.path.join(CASES, "wrong_ports.sp"))
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(MeasureError, match="no such file"):
+        npn_terminals(os.path.join(CASES, "absent.sp"))
