@@ -97,3 +97,23 @@ Projecting the LO onto a tone with ngspice's own integration over its uneven
 time steps read 0.08 degrees and 0.013 dB high against a 2 ps reference. The
 Python measurements integrate the straight-line interpolant exactly over
 windows of whole periods instead.
+
+Transfer signs for the flicker estimate
+---------------------------------------
+
+ngspice 45 crashes (segmentation fault) in a .tf analysis when the deck holds
+a .nodeset, and its .sens analysis stops on the VBIC bipolars. The sign runs
+of the flicker bench therefore carry no .nodeset, and the bench reads the
+supply current at every frozen operating point to show that the reference
+came up. Each .tf costs an operating point, about 0.23 s, so signs are taken
+only for the devices that carry 99 percent of the unsigned flicker (at
+typical, the four transconductor pair devices). The rest keep a plus sign,
+which bounds their share from above, and the bench prints that share.
+
+Simulator notes inside result lines
+-----------------------------------
+
+With ngspice's standard output and error in one file, a "Note:" line landed
+in the middle of a printed transfer value and the flicker bench stopped on a
+garbled number. The bench now keeps the two streams apart and reads result
+lines with a strict number pattern.

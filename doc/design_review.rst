@@ -71,7 +71,7 @@ reading of the plan and are named S1 onwards.
      - The budget carries 0.45 dB, and base-current flicker at an LO node cancels in the quad.
      - flicker bench's per-device listing (flicker_devices.txt in the run folder)
    * - S1
-     - In a frozen-phase .noise run the RF coupling capacitors are open at baseband, so the gate-bias resistors' thermal noise reaches the output through the full G_m R_L. In the running mixer that noise is chopped to the LO and shunted by the source near 2.4 GHz. With 10 kohm bias resistors it made 93 percent of the frozen-phase output density at typical (rf_gm scratch run), about 12 dB too high a floor, which would print a corner about 16 times too low.
+     - In a frozen-phase .noise run the RF coupling capacitors are open at baseband, so the gate-bias resistors' thermal noise reaches the output through the full G_m R_L. In the running mixer that noise is chopped to the LO and shunted by the source near 2.4 GHz. Read without a fix, the white floor at typical is 80.7 nV/rtHz against 21.4 nV/rtHz with it (flicker bench, typical, schematic), 11.5 dB too high, which would print the corner about 14 times too low.
      - serious
-     - The floor's .noise runs bridge each RF coupling capacitor with 1 F, so the gates see the source impedance as at 2.4 GHz, and sum only the white part of each device. The flicker runs stay unbridged.
-     - flicker bench (floor_i_nv, floor_q_nv), test_split_devices_sorts_flicker_from_white
+     - The floor's .noise runs bridge each RF coupling capacitor with 1 F, so the gates see the source impedance as at 2.4 GHz, and sum only the white part of each device. The flicker runs stay unbridged. The bench prints both floors.
+     - flicker bench (floor_i_nv beside floor_unbridged_i_nv), test_split_devices_sorts_flicker_from_white

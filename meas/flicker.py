@@ -32,10 +32,13 @@ BASES = ["loi_p", "loi_n", "loq_p", "loq_n"]
 OUTPUTS = {"i": "v(i_p,i_n)", "q": "v(q_p,q_n)"}
 FLICKER_SWEEP = "dec 4 100 100meg"
 FLOOR_SWEEP = "dec 4 1meg 10meg"
-# signs are taken for the largest contributors, which together must hold
-# this share of the unsigned flicker; the rest keep a plus sign, an upper bound
+# Signs are taken in rounds for the largest contributors. The rest keep a plus
+# sign, which bounds their share from above, and the printed unsigned share
+# says how much of the estimate that is. Each .tf costs an operating point.
 SIGNED_SHARE = 0.99
-MOST_SIGNED = 40
+BOUNDED_SHARE = 0.1
+MOST_SIGNED = 12
+SIGN_ROUNDS = 3
 # bench parts that belong to the next stage, not to the mixer
 EXCLUDED = ("rvga",)
 
@@ -48,17 +51,29 @@ def environment(name):
 
 
 def ngspice(directory, deck, log):
-    with open(os.path.join(directory, log), "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    with open(os.path.join(directory, log)) as handle:
+    """Run one deck in batch mode and return what it printed.
+
+    The simulator's notes and warnings go to a file of their own, so that
+    they cannot split the result lines.
+    """
+    out_path = os.path.join(directory, log)
+    err_path = out_path + ".err"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=out, stderr=err)
+    with open(out_path) as handle:
         text = handle.read()
+    with open(err_path) as handle:
+        both = text + handle.read()
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
     for pattern in ("aborted", "Error", "error:", "Too many iterations", "singular matrix"):
-        if pattern in text:
-            line = next(line for line in text.splitlines() if pattern in line)
+        if pattern in both:
+            line = next(line for line in both.splitlines() if pattern in line)
             raise MeasureError(f"{deck}: {line.strip()}")
     return text
+
+
+NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)$"
 
 
 def deck_head(title, top, lo_on):
@@ -215,7 +230,7 @@ def noise_pass(directory, held, holds, bridges, starts):
     with open(os.path.join(directory, "frozen_noise.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     text = ngspice(directory, "frozen_noise.sp", "frozen_noise.log")
-    return [1e3 * float(value) for value in re.findall(r"^idd \w+ \d+ (\S+)", text, re.MULTILINE)]
+    return [1e3 * float(value) for value in re.findall(r"^idd \w+ \d+ " + NUMBER, text, re.MULTILINE)]
 
 
 def read_noise(directory, variant, output, instant):
@@ -235,13 +250,18 @@ def read_noise(directory, variant, output, instant):
     return frequency, devices
 
 
-def sign_pass(directory, held, holds, probes, plan, starts):
-    """Sign of each planned (output, probe index) transfer at every instant."""
-    lines = deck_head("flicker: transfer signs at frozen phases", held, 0) + starts
+def sign_pass(directory, held, holds, probes, plan, round_number):
+    """Sign of each planned (output, probe index) transfer at every instant.
+
+    This deck has no .nodeset, because ngspice 45 crashes in tf when one is
+    given. The supply current read at each instant shows the mixer running.
+    """
+    lines = deck_head("flicker: transfer signs at frozen phases", held, 0) + [".option noopiter"]
     lines += [f"iprobe{index} {positive} {negative} dc 0" for index, (_, positive, negative) in enumerate(probes)]
     lines += [".control"]
     for instant, row in enumerate(holds):
         lines += alter_holds(row)
+        lines += ["op", "let idd_now = -i(vdd)", f'echo "idd signs {instant} $&idd_now"', "destroy all"]
         for output, index in plan:
             lines += [
                 f"tf {OUTPUTS[output]} iprobe{index}",
@@ -249,16 +269,78 @@ def sign_pass(directory, held, holds, probes, plan, starts):
                 "destroy all",
             ]
     lines += [".endc", ".end"]
-    with open(os.path.join(directory, "frozen_signs.sp"), "w") as handle:
+    deck = f"frozen_signs_{round_number}.sp"
+    with open(os.path.join(directory, deck), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    text = ngspice(directory, "frozen_signs.sp", "frozen_signs.log")
+    text = ngspice(directory, deck, f"frozen_signs_{round_number}.log")
     signs = {}
-    for instant, output, index, value in re.findall(r"^sign (\d+) (\w) (\d+) (\S+)", text, re.MULTILINE):
+    for instant, output, index, value in re.findall(r"^sign (\d+) (\w) (\d+) " + NUMBER, text, re.MULTILINE):
         signs[(output, int(index), int(instant))] = 1.0 if float(value) >= 0 else -1.0
     expected = len(plan) * len(holds)
     if len(signs) != expected:
         raise MeasureError(f"{len(signs)} transfer signs read, {expected} expected")
+    idd = [1e3 * float(value) for value in re.findall(r"^idd signs \d+ " + NUMBER, text, re.MULTILINE)]
+    if len(idd) != len(holds):
+        raise MeasureError(f"{len(idd)} operating points read in the sign runs, {len(holds)} expected")
+    require_running(min(idd))
     return signs
+
+
+def device_signs(signs, output, index, count):
+    """Signs of one device's transfer over the instants, plus where it was not taken."""
+    if (output, index, 0) not in signs:
+        return np.ones(count)
+    return np.array([signs[(output, index, instant)] for instant in range(count)])
+
+
+def estimate(flicker, signs, index_of, count):
+    """Flicker density of each output, and the part of it at the lowest
+    frequency that comes from devices whose signs were not taken."""
+    psd = {}
+    bounded = {}
+    for output, devices in flicker.items():
+        psd[output] = 0.0
+        bounded[output] = 0.0
+        for name, rows in devices.items():
+            index = index_of.get(name)
+            average = flickermath.signed_average(rows, device_signs(signs, output, index, count))
+            psd[output] = psd[output] + average**2
+            if (output, index, 0) not in signs:
+                bounded[output] += average[0] ** 2
+    return psd, bounded
+
+
+def next_signs(flicker, signs, index_of, bounded, psd, first):
+    """The next devices to take signs for, largest unsigned contribution first.
+
+    The first round covers most of the unsigned flicker. Later rounds run
+    only where unsigned devices still make over a tenth of the estimate, and
+    cover most of that part.
+    """
+    plan = []
+    for output, devices in flicker.items():
+        unsigned = {
+            name: np.mean(rows[:, 0]) ** 2
+            for name, rows in devices.items()
+            if (output, index_of.get(name), 0) not in signs
+        }
+        if first:
+            target = SIGNED_SHARE * sum(unsigned.values())
+            if target <= 0:
+                raise MeasureError(f"no flicker noise reaches output {output}")
+        elif bounded[output] > BOUNDED_SHARE * psd[output][0]:
+            target = SIGNED_SHARE * bounded[output]
+        else:
+            continue
+        covered = 0.0
+        for name in sorted(unsigned, key=unsigned.get, reverse=True)[:MOST_SIGNED]:
+            if covered >= target:
+                break
+            if name not in index_of:
+                raise MeasureError(f"flicker source {name} has no probe")
+            plan.append((output, index_of[name]))
+            covered += unsigned[name]
+    return plan
 
 
 def main():
@@ -283,56 +365,49 @@ def main():
 
     flicker = {}
     floors = {}
+    unbridged = {}
     frequency = None
     for output in OUTPUTS:
         amplitudes_by_device = {}
         white_sum = 0.0
+        open_sum = 0.0
         for instant in range(count):
             frequency, devices = read_noise(directory, "flicker", output, instant)
-            for name, (amplitude, _) in devices.items():
+            for name, (amplitude, white) in devices.items():
                 amplitudes_by_device.setdefault(name, []).append(amplitude)
-            floor_frequency, devices = read_noise(directory, "floor", output, instant)
+                open_sum = open_sum + white
+            _, devices = read_noise(directory, "floor", output, instant)
             white_sum = white_sum + sum(white for _, white in devices.values())
         floors[output] = float(np.mean(white_sum / count))
+        band = (frequency >= 1e6) & (frequency <= 1e7)
+        unbridged[output] = float(np.mean(open_sum[band] / count))
         flicker[output] = {name: np.array(rows) for name, rows in amplitudes_by_device.items()}
 
     index_of = {name: index for index, (name, _, _) in enumerate(probes)}
-    plan = []
-    for output, devices in flicker.items():
-        unsigned = {name: np.mean(rows[:, 0]) ** 2 for name, rows in devices.items()}
-        total = sum(unsigned.values())
-        if total <= 0:
-            raise MeasureError(f"no flicker noise reaches output {output}")
-        ranked = sorted(unsigned, key=unsigned.get, reverse=True)
-        held_share = 0.0
-        for name in ranked[:MOST_SIGNED]:
-            if held_share >= SIGNED_SHARE * total:
-                break
-            if name not in index_of:
-                raise MeasureError(f"flicker source {name} has no probe")
-            plan.append((output, index_of[name]))
-            held_share += unsigned[name]
-    signs = sign_pass(directory, held, holds, probes, plan, starts)
+    signs = {}
+    for round_number in range(SIGN_ROUNDS):
+        psd, bounded = estimate(flicker, signs, index_of, count)
+        plan = next_signs(flicker, signs, index_of, bounded, psd, first=round_number == 0)
+        if not plan:
+            break
+        signs.update(sign_pass(directory, held, holds, probes, plan, round_number))
+    psd, bounded = estimate(flicker, signs, index_of, count)
+
+    for output in OUTPUTS:
+        corner = flickermath.corner(frequency, psd[output], floors[output])
+        report("corner_khz", corner / 1e3, 2)
+        report(f"floor_{output}_nv", 1e9 * np.sqrt(floors[output]), 2)
+        report(f"floor_unbridged_{output}_nv", 1e9 * np.sqrt(unbridged[output]), 2)
+        report(f"flicker_{output}_100hz_nv", 1e9 * np.sqrt(psd[output][0]), 1)
+        report(f"unsigned_share_{output}_pct", 100 * bounded[output] / psd[output][0], 1)
 
     listing = []
     for output, devices in flicker.items():
-        psd = 0.0
         for name, rows in devices.items():
-            index = index_of.get(name)
-            if (output, index) in {(o, i) for o, i in plan}:
-                sign = np.array([signs[(output, index, instant)] for instant in range(count)])
-            else:
-                sign = np.ones(count)
-            average = flickermath.signed_average(rows, sign)
-            psd = psd + average**2
+            average = flickermath.signed_average(rows, device_signs(signs, output, index_of.get(name), count))
             listing.append((output, name, float(average[0] ** 2), float(np.mean(rows[:, 0]) ** 2)))
-        corner = flickermath.corner(frequency, psd, floors[output])
-        report("corner_khz", corner / 1e3, 2)
-        report(f"floor_{output}_nv", 1e9 * np.sqrt(floors[output]), 2)
-        report(f"flicker_{output}_100hz_nv", 1e9 * np.sqrt(psd[0]), 1)
-
     report("instants", count, 0)
-    report("signed_devices", len(plan), 0)
+    report("signed_devices", len({key[:2] for key in signs}), 0)
     with open(os.path.join(directory, "flicker_devices.txt"), "w") as handle:
         handle.write("output device signed_V2_per_Hz_at_100Hz unsigned_V2_per_Hz_at_100Hz\n")
         for row in sorted(listing, key=lambda entry: -entry[2]):

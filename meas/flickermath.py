@@ -32,9 +32,9 @@ def split_devices(vectors):
     sources = {}
     totals = {}
     for name, values in noise:
-        owners = [other for other in unique if other != name and name.startswith(other + "_")]
-        if owners:
-            owner = max(owners, key=len)
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and name[:index] in unique]
+        if cuts:
+            owner = name[: max(cuts)]
             entry = sources.setdefault(owner, [0.0, 0.0])
             entry[0 if is_flicker(name[len(owner) + 1 :]) else 1] += values**2
         else:
