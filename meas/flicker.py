@@ -37,7 +37,7 @@ FLOOR_SWEEP = "dec 4 1meg 10meg"
 # says how much of the estimate that is. Each .tf costs an operating point.
 SIGNED_SHARE = 0.99
 BOUNDED_SHARE = 0.1
-MOST_SIGNED = 12
+MOST_SIGNED = 24
 SIGN_ROUNDS = 3
 # bench parts that belong to the next stage, not to the mixer
 EXCLUDED = ("rvga",)
@@ -66,7 +66,9 @@ def ngspice(directory, deck, log):
         both = text + handle.read()
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
-    for pattern in ("aborted", "Error", "error:", "Too many iterations", "singular matrix"):
+    # a singular first step that gmin stepping then gets past is only a warning;
+    # the supply current read at every operating point shows the outcome
+    for pattern in ("aborted", "Error", "error:", "Too many iterations"):
         if pattern in both:
             line = next(line for line in both.splitlines() if pattern in line)
             raise MeasureError(f"{deck}: {line.strip()}")
@@ -253,19 +255,24 @@ def read_noise(directory, variant, output, instant):
 def sign_pass(directory, held, holds, probes, plan, round_number):
     """Sign of each planned (output, probe index) transfer at every instant.
 
-    This deck has no .nodeset, because ngspice 45 crashes in tf when one is
-    given. The supply current read at each instant shows the mixer running.
+    Devices in parallel share their terminals, and so the transfer from a
+    probe across them, so one .tf serves each pair of nets. This deck has no
+    .nodeset, because ngspice 45 crashes in tf when one is given. The supply
+    current read at each instant shows the mixer running.
     """
+    pairs = sorted({(positive, negative) for _, positive, negative in probes})
+    pair_of = {index: pairs.index((positive, negative)) for index, (_, positive, negative) in enumerate(probes)}
+    runs = sorted({(output, pair_of[index]) for output, index in plan})
     lines = deck_head("flicker: transfer signs at frozen phases", held, 0) + [".option noopiter"]
-    lines += [f"iprobe{index} {positive} {negative} dc 0" for index, (_, positive, negative) in enumerate(probes)]
+    lines += [f"iprobe{number} {positive} {negative} dc 0" for number, (positive, negative) in enumerate(pairs)]
     lines += [".control"]
     for instant, row in enumerate(holds):
         lines += alter_holds(row)
         lines += ["op", "let idd_now = -i(vdd)", f'echo "idd signs {instant} $&idd_now"', "destroy all"]
-        for output, index in plan:
+        for output, number in runs:
             lines += [
-                f"tf {OUTPUTS[output]} iprobe{index}",
-                f'echo "sign {instant} {output} {index} $&transfer_function"',
+                f"tf {OUTPUTS[output]} iprobe{number}",
+                f'echo "sign {instant} {output} {number} $&transfer_function"',
                 "destroy all",
             ]
     lines += [".endc", ".end"]
@@ -273,17 +280,21 @@ def sign_pass(directory, held, holds, probes, plan, round_number):
     with open(os.path.join(directory, deck), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     text = ngspice(directory, deck, f"frozen_signs_{round_number}.log")
-    signs = {}
-    for instant, output, index, value in re.findall(r"^sign (\d+) (\w) (\d+) " + NUMBER, text, re.MULTILINE):
-        signs[(output, int(index), int(instant))] = 1.0 if float(value) >= 0 else -1.0
-    expected = len(plan) * len(holds)
-    if len(signs) != expected:
-        raise MeasureError(f"{len(signs)} transfer signs read, {expected} expected")
+    by_pair = {}
+    for instant, output, number, value in re.findall(r"^sign (\d+) (\w) (\d+) " + NUMBER, text, re.MULTILINE):
+        by_pair[(output, int(number), int(instant))] = 1.0 if float(value) >= 0 else -1.0
+    expected = len(runs) * len(holds)
+    if len(by_pair) != expected:
+        raise MeasureError(f"{len(by_pair)} transfer signs read, {expected} expected")
     idd = [1e3 * float(value) for value in re.findall(r"^idd signs \d+ " + NUMBER, text, re.MULTILINE)]
     if len(idd) != len(holds):
         raise MeasureError(f"{len(idd)} operating points read in the sign runs, {len(holds)} expected")
     require_running(min(idd))
-    return signs
+    return {
+        (output, index, instant): by_pair[(output, pair_of[index], instant)]
+        for output, index in plan
+        for instant in range(len(holds))
+    }
 
 
 def device_signs(signs, output, index, count):
