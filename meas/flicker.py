@@ -1,16 +1,4 @@
-"""Baseband flicker corner of the whole mixer, an estimate from .noise at frozen LO phases.
-
-ngspice has no periodic noise analysis, so we run one transient to read the
-LO at both quads over a steady cycle, then freeze it at a set of instants:
-the LO source is idled and DC sources in series with each quad base hold the
-LO voltage of that instant, so the polyphase filter keeps its baseband
-resistance and noise. .noise at each instant gives every device's output
-density, and .tf from a zero-valued current source across each large
-flicker source gives the sign of its transfer. The white floor comes from
-a second set of runs with the RF coupling capacitors bridged, so that the
-gates see the source impedance as they do at 2.4 GHz, and sums only the
-white part of each device.
-"""
+"""Baseband flicker corner of the whole mixer, an estimate from .noise at frozen LO phases."""
 
 import os
 import re

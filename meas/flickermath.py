@@ -1,12 +1,4 @@
-"""Flicker corner from frozen-phase noise runs.
-
-At each frozen LO instant, .noise gives every device's output noise density
-and .tf the sign of its low-frequency transfer. A device's flicker seen at
-baseband is the average of its signed amplitude over the instants, taken
-before squaring, because the switching quad carries it with a sign that
-follows the LO. The white floor is the average over the instants of the
-white densities, which adds powers.
-"""
+"""Phase averages and the corner of the frozen-phase flicker estimate."""
 
 import numpy as np
 

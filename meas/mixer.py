@@ -1,8 +1,4 @@
-"""Mixer figures from the phasors of the I and Q outputs.
-
-For an RF tone above the LO, the Q output leads the I output by 90 degrees,
-so the wanted tone sits at minus the offset frequency in I + jQ.
-"""
+"""Mixer figures from the phasors of the I and Q outputs."""
 
 import numpy as np
 

@@ -7,7 +7,7 @@ from .running import require_running
 from .waveform import MeasureError, report
 
 F_LO = 2.44e9
-WINDOW = (50e-9, 75e-9)
+WINDOW = (50e-9, 50e-9 + 10 / F_LO)
 
 
 def main():

@@ -1,9 +1,4 @@
-"""Tones and averages over windows of whole periods, on ngspice's uneven time steps.
-
-The waveform is taken as the straight-line interpolant of its samples, and
-each integral over it is done exactly, so no window function and no
-resampling are needed.
-"""
+"""Tones and means over windows of whole periods, on ngspice's uneven time steps."""
 
 import numpy as np
 

@@ -27,7 +27,38 @@ and a self-biased PTAT reference sets every current and the LO common mode.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (every block as transistors, with
+estimated wire loads), simulated with `signoff sim` on 2026-12-21: the typical
+column from one run of each bench at the typical corner, and the worst column
+from one run of each bench at slow_cold, slow_hot, fast_cold and fast_hot. No
+figure comes from a model or an extracted layout yet, since neither exists.
+
+| Row | Limit | Typical | Worst of the other corners | Bench |
+|---|---|---|---|---|
+| Image rejection of I + jQ, whole circuit (function_typical, function) | at least 25 dB | 41.9 dB | 50.8 dB (slow_hot) | function |
+| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.79 dB | 10.27 dB (slow_cold) | conversion |
+| Gain at 0 dBm LO against +6 dBm LO | at most 1 dB | 0.17 dB | 0.20 dB (fast_cold) | conversion |
+| I/Q gain imbalance, 2.40 to 2.48 GHz | at most 0.8 dB | 0.004 dB | 0.007 dB (slow_hot) | quadrature |
+| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.92 deg | 0.50 deg (slow_hot) | quadrature |
+| Output DC offset, mean and 3 sigma of 20 seeds | within 20 mV | I 9.7 mV, Q 11.3 mV | typical only | offset |
+| Flicker corner (estimate) | at most 100 kHz, stretch 30 kHz | 0.48 kHz | 1.18 kHz (slow_hot) | flicker |
+| Supply current | at most 3.2 mA | 2.24 mA | typical only (3.13 mA at fast_hot) | supply |
+| Collector-emitter voltage of all 41 npn13G2, running and with en low | at most 1.4 V | 0.92 V | 0.95 V (fast_cold) | conversion |
+| Input 1 dB compression point (stretch) | -18 dBm or better | -12.3 dBm | -14.7 dBm (slow_cold) | compression |
+| Start-up after a supply ramp or an en edge | at most 1000 ns | 516 ns | 677 ns (slow_cold) | startup |
+| Model gain against the transistors | within 0.5 dB | not built | | model |
+
+The gain from the source's EMF (gain_source_db) is 7.4 dB at typical, and each
+rf pin shows about 417 fF (both transconductors, rf_gm bench) for the LNA to
+tune out. The flicker corner is an estimate from .noise at frozen LO phases,
+without mismatch. Its white floor at typical is 21.4 nV/rtHz at each output.
+
+![I and Q outputs at typical](doc/iq_outputs.png)
+
+The plot is made by `make run` (meas/plot.py) from the conversion bench at
+typical, schematic. Open rows and parts not yet built are listed in
+`signoff/pending`, and every design failure met so far is in
+`doc/design_notes.rst`.
 
 ## Setup and the two commands
 
@@ -79,7 +110,46 @@ the waveform exactly over such windows. The supply, offset and flicker
 measurements print nothing unless the supply current and the LO at the quads
 show a running circuit.
 
-CPU_TABLE
+ngspice has no periodic noise analysis, so the flicker corner is an estimate.
+The flicker bench runs one transient of the whole mixer and reads the LO at
+both quads over a steady cycle. It then freezes the LO at 64 instants (more
+where a half-step shift of the instants would move the corner by 0.5 dB or
+more). At each instant the LO source is idled and DC sources in series with
+the quad bases hold the LO voltage of that instant, so the polyphase filter
+keeps its baseband resistance and noise. .noise gives each device's output
+density, and .tf from a zero-valued current source across each large flicker
+source gives the sign of its transfer. A device's flicker is averaged over the
+instants with its sign before squaring, because the quad carries it with a
+sign that follows the LO. The white floor is the average over the instants of
+the white part of each device, from a second set of runs in which the RF
+coupling capacitors are bridged with 1 F. Without the bridge the gate-bias
+resistors' baseband noise, which the running mixer chops away, would raise
+the floor by about 11 dB. Devices whose signs are not taken keep a plus sign,
+which bounds them from above, and the bench prints their share.
+
+User CPU time of one run of each bench at the typical corner, one ngspice
+thread each, measured with `/usr/bin/time` around `signoff sim` on this
+8-core machine while other benches ran beside it:
+
+| Bench | What it runs | CPU at typical |
+|---|---|---|
+| function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 104 s |
+| conversion | 150 ns at 0 dBm and +6 dBm LO, 60 ns with en low | 243 s |
+| quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 285 s |
+| offset | 54 ns with the RF idle, one mismatch seed | 34 s a seed, about 680 s for the 20 seeds |
+| supply | 75 ns running and 75 ns with en low | 81 s |
+| startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 47 s |
+| compression | 100 ns at each of -40, -20, -16, -12 and -8 dBm | 300 s |
+| flicker | one LO cycle, then .noise and .tf at 64 frozen LO phases | 294 s (about 8.5 min a corner at the other four) |
+| ptat_ref | block bench: ramps, enable and load steps | 11 s |
+| lo_ppf | block bench: the filter into both quads | 15 s |
+| rf_gm | block bench: both transconductors into the quads | 30 s |
+
+The offset bench is the only one over 10 minutes at one corner, and only as
+the sum of its 20 seeds, which `signoff` runs in parallel. Each seed needs the
+50 ns of settling that the specification allows before its window of ten LO
+periods, so it cannot be made much shorter. The 34 s is one seed of the
+shortened bench, timed on its own.
 
 ## Layout of the project
 
