@@ -136,7 +136,7 @@ thread each, measured with `/usr/bin/time` around `signoff sim` on this
 | function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 104 s |
 | conversion | 150 ns at 0 dBm and +6 dBm LO, 60 ns with en low | 243 s |
 | quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 285 s |
-| offset | 54 ns with the RF idle, one mismatch seed | 34 s a seed, about 680 s for the 20 seeds |
+| offset | 54 ns with the RF idle, 20 mismatch seeds | 589 s for the 20 seeds |
 | supply | 75 ns running and 75 ns with en low | 81 s |
 | startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 47 s |
 | compression | 100 ns at each of -40, -20, -16, -12 and -8 dBm | 300 s |
@@ -145,11 +145,10 @@ thread each, measured with `/usr/bin/time` around `signoff sim` on this
 | lo_ppf | block bench: the filter into both quads | 15 s |
 | rf_gm | block bench: both transconductors into the quads | 30 s |
 
-The offset bench is the only one over 10 minutes at one corner, and only as
-the sum of its 20 seeds, which `signoff` runs in parallel. Each seed needs the
-50 ns of settling that the specification allows before its window of ten LO
-periods, so it cannot be made much shorter. The 34 s is one seed of the
-shortened bench, timed on its own.
+Each offset seed needs the 50 ns of settling that the specification allows
+before its window of ten LO periods. The flicker bench is the longest single
+run, with 34 minutes of CPU for the four corners other than typical, run side
+by side, or about 8.5 minutes a corner.
 
 ## Layout of the project
 
