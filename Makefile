@@ -6,7 +6,7 @@ BENCH ?= conversion
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run sim test unit signoff pending clean
+.PHONY: run sim flicker-shift test unit signoff pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -21,6 +21,10 @@ run: $(VENV)/installed
 # one bench at one corner while designing, e.g. make sim BENCH=offset CORNER=slow_hot
 sim: $(VENV)/installed
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the flicker estimate with its frozen instants moved by half a step, at typical
+flicker-shift: $(VENV)/installed
+	FLICKER_SHIFT=0.5 signoff sim $(CONFIG) flicker --corner typical --out build/flicker_shift
 
 unit: $(VENV)/installed
 	python3 -m pytest -q tests

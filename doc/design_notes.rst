@@ -2,12 +2,15 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with what caused
-it and how it was fixed. Figures are from the schematic, at the corner named.
+it and how it was fixed. Figures are from the schematic, at typical unless a
+corner is named. Where no bench is named they come from earlier versions of
+the block benches or from scratch decks run while the blocks were designed,
+which are not kept.
 
 Transconductor bias current
 ---------------------------
 
-The plan's 0.55 to 0.65 mA per transconductor side gave too little gain for
+The first budget of 0.55 to 0.65 mA per transconductor side gave too little gain for
 the gate size we could afford. The sg13_hv NMOS reaches a g_m/I_D of only 8 to
 10 at these currents with 160 um of width, so we dropped to 0.5 mA a side and
 raised the loads to 1.5 kohm, which keeps the 0.75 V load drop. A sweep of

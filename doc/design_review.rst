@@ -54,7 +54,7 @@ reading of the plan and are named S1 onwards.
      - 16 uniform instants undersample the zero-crossing window, so the flicker corner could move by several dB.
      - serious
      - At least 64 instants, doubled until a half-step shift moves the phase average of a bipolar pair's tanh transfer, at the measured LO amplitude and the corner's temperature, by under 0.25 dB (0.5 dB of corner).
-     - test_phase_average_matches_closed_form, test_half_step_shift_moves_the_corner_under_half_a_db, test_instant_count_grows_with_the_lo
+     - test_phase_average_matches_closed_form, test_half_step_shift_moves_the_corner_under_half_a_db, test_instant_count_grows_with_the_lo, and make flicker-shift, which at typical on the schematic read 0.48 kHz both ways (flicker at 100 Hz 47.0 against 46.8 nV/rtHz)
    * - R9
      - A dead circuit would meet the supply, offset and flicker limits.
      - minor

@@ -28,10 +28,12 @@ and a self-biased PTAT reference sets every current and the LO common mode.
 ## Results
 
 All figures below come from the schematic (every block as transistors, with
-estimated wire loads), simulated with `signoff sim` on 2026-12-21: the typical
-column from one run of each bench at the typical corner, and the worst column
-from one run of each bench at slow_cold, slow_hot, fast_cold and fast_hot. No
-figure comes from a model or an extracted layout yet, since neither exists.
+estimated wire loads), from one `make test` run of the whole sign-off on
+2026-12-21 (`signoff run`, five corners, 20 mismatch seeds for the offset),
+whose spec table agreed to every digit shown with the earlier `signoff sim`
+runs of each bench. The typical column is the typical corner, and the worst
+column is the worst of slow_cold, slow_hot, fast_cold and fast_hot. No figure
+comes from a model or an extracted layout yet, since neither exists.
 
 | Row | Limit | Typical | Worst of the other corners | Bench |
 |---|---|---|---|---|
@@ -42,7 +44,7 @@ figure comes from a model or an extracted layout yet, since neither exists.
 | I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.92 deg | 0.50 deg (slow_hot) | quadrature |
 | Output DC offset, mean and 3 sigma of 20 seeds | within 20 mV | I 9.7 mV, Q 11.3 mV | typical only | offset |
 | Flicker corner (estimate) | at most 100 kHz, stretch 30 kHz | 0.48 kHz | 1.18 kHz (slow_hot) | flicker |
-| Supply current | at most 3.2 mA | 2.24 mA | typical only (3.13 mA at fast_hot) | supply |
+| Supply current | at most 3.2 mA | 2.24 mA | typical only (3.13 mA at fast_hot in a `signoff sim` run) | supply |
 | Collector-emitter voltage of all 41 npn13G2, running and with en low | at most 1.4 V | 0.92 V | 0.95 V (fast_cold) | conversion |
 | Input 1 dB compression point (stretch) | -18 dBm or better | -12.3 dBm | -14.7 dBm (slow_cold) | compression |
 | Start-up after a supply ramp or an en edge | at most 1000 ns | 516 ns | 677 ns (slow_cold) | startup |
@@ -83,6 +85,8 @@ Both commands create `build/venv` and install the Python packages of
 `requirements.txt` into it first. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, python3-venv) and then runs `make test`.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
+`make flicker-shift` repeats the flicker estimate at typical with its frozen
+instants moved by half a step, which checks that 64 instants are enough.
 
 ## Ports
 
