@@ -11,7 +11,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_raw_file_with_spaces_in_names():
-    plot, vectors = read_raw(os.path.join(CASES, "noise_small.raw"))
+    plot, vectors = read_raw(os.path.join(CASES, "noise_small_raw.txt"))
     assert plot == "Noise Spectral Density Curves"
     names = [name for name, _ in vectors]
     assert names[3] == "onoise_n.x1.nr1_body 1/f noise"
@@ -22,7 +22,7 @@ def test_raw_file_with_spaces_in_names():
     assert np.allclose(white, [4e-16, 4e-16])
 
 
-@pytest.mark.parametrize("name, message", [("noise_short.raw", "values for"), ("noise_garbled.raw", "not a number")])
+@pytest.mark.parametrize("name, message", [("noise_short_raw.txt", "values for"), ("noise_garbled_raw.txt", "not a number")])
 def test_broken_raw_files_fail(name, message):
     with pytest.raises(MeasureError, match=message):
         read_raw(os.path.join(CASES, name))
@@ -30,7 +30,7 @@ def test_broken_raw_files_fail(name, message):
 
 def test_missing_raw_file_fails():
     with pytest.raises(MeasureError, match="no such file"):
-        read_raw(os.path.join(CASES, "absent.raw"))
+        read_raw(os.path.join(CASES, "absent_raw.txt"))
 
 
 def test_hold_values_follow_the_lo():
