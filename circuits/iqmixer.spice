@@ -2,12 +2,12 @@
 .subckt iqmixer vdd vss en rf_p rf_n lo_p lo_n i_p i_n q_p q_n
 
 * bias and LO quadrature
-xref vdd vss en vgb vtail vb_lo ptat_ref
-xppf lo_p lo_n vb_lo loi_p loi_n loq_p loq_n vss lo_ppf
+xref vdd vss en i_p i_n q_p q_n vgb vb_lo hold ptat_ref
+xppf lo_p lo_n vb_lo hold loi_p loi_n loq_p loq_n vdd vss lo_ppf
 
 * transconductors, one per path, on the same rf pins
-xgmi rf_p rf_n vgb vtail ei_p ei_n vss rf_gm
-xgmq rf_p rf_n vgb vtail eq_p eq_n vss rf_gm
+xgmi rf_p rf_n vgb ei_p ei_n vss rf_gm
+xgmq rf_p rf_n vgb eq_p eq_n vss rf_gm
 
 * quads and loads
 xcore vdd vss ei_p ei_n eq_p eq_n loi_p loi_n loq_p loq_n i_p i_n q_p q_n mixer_core
@@ -26,7 +26,6 @@ xwei_n ei_n vss cparasitic c=10f
 xweq_p eq_p vss cparasitic c=10f
 xweq_n eq_n vss cparasitic c=10f
 xwvgb vgb vss cparasitic c=20f
-xwvtail vtail vss cparasitic c=20f
 xwvblo vb_lo vss cparasitic c=20f
 xwi_p i_p vss cparasitic c=20f
 xwi_n i_n vss cparasitic c=20f

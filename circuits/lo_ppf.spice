@@ -1,5 +1,5 @@
 * Two-stage RC polyphase filter for the quadrature LO
-.subckt lo_ppf lo_p lo_n vb_lo loi_p loi_n loq_p loq_n vss
+.subckt lo_ppf lo_p lo_n vb_lo hold loi_p loi_n loq_p loq_n vdd vss
 
 * input coupling, 4 pF for 0.6 dB of loss at 2.44 GHz
 * The bottom plates face the pins, where the 50 ohm source swamps their
@@ -10,6 +10,13 @@ xcc_n in_n lo_n cap_cmim w=51.6e-6 l=51.6e-6
 * bias feed, 2 kohm for under 8 mV of base-current drop
 xrf_p vb_lo in_p vss rppd w=1e-6 l=7.47e-6 b=0
 xrf_n vb_lo in_n vss rppd w=1e-6 l=7.47e-6 b=0
+
+* feed pull-ups, on while hold is low
+* A 100 ns supply ramp charges the 4 pF coupling capacitors at about 0.1 mA
+* each, and W/L=100 still gives that a few hundred millivolts above the
+* threshold, at the start of the ramp.
+xpu_p in_p hold vdd vdd sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+xpu_n in_n hold vdd vdd sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
 * Each node takes its resistor from the same phase and its capacitor from the
 * next lagging phase, so that loq lags loi by 90 degrees. We put the nulls at
