@@ -1,26 +1,31 @@
 ptat_ref start-up, bias levels and enable
 
-* Every copy sees the same loads: 1.2 pF of cap_cmim for the 50 tail unit gates on
-* vtail, 300 fF on vgb, and 1 pF plus the quad base current on vb_lo.
+* Every copy drives its next stages: the LO polyphase filter (LO source idle,
+* 50 ohm per side) on vb_lo and hold, and both transconductors (RF source
+* idle) on vgb. The four loads are one 375 ohm resistor, since without the
+* quads all four outputs carry the same current, and the sense inputs take
+* that node. 3 uA on vb_lo stands in for the quad base current.
 
 * copy a: 100 ns supply ramp with en tied high
 vdda vdda 0 pwl(0 0 100n {vdd})
 vena enpa 0 pwl(0 0 100n {vdd})
 rena enpa ena 1k
-xa vdda 0 ena vgba vtaila vblola ptat_ref
-xcta vtaila 0 cap_cmim w=28.3e-6 l=28.3e-6
-xcga vgba 0 cparasitic c=300f
-xcla vblola 0 cparasitic c=1p
+xa vdda 0 ena cola cola cola cola vgba vblola holda ptat_ref
+xppfa 0 0 vblola holda loia_p loia_n loqa_p loqa_n vdda 0 lo_ppf
+xgmia 0 0 vgba cola cola 0 rf_gm
+xgmqa 0 0 vgba cola cola 0 rf_gm
+xrla vdda cola 0 rppd w=48u l=69.2u b=0
 ila vblola 0 3u
 
 * copy b: 10 us supply ramp
 vddb vddb 0 pwl(0 0 10u {vdd})
 venb enpb 0 pwl(0 0 10u {vdd})
 renb enpb enb 1k
-xb vddb 0 enb vgbb vtailb vblolb ptat_ref
-xctb vtailb 0 cap_cmim w=28.3e-6 l=28.3e-6
-xcgb vgbb 0 cparasitic c=300f
-xclb vblolb 0 cparasitic c=1p
+xb vddb 0 enb colb colb colb colb vgbb vblolb holdb ptat_ref
+xppfb 0 0 vblolb holdb loib_p loib_n loqb_p loqb_n vddb 0 lo_ppf
+xgmib 0 0 vgbb colb colb 0 rf_gm
+xgmqb 0 0 vgbb colb colb 0 rf_gm
+xrlb vddb colb 0 rppd w=48u l=69.2u b=0
 ilb vblolb 0 3u
 
 * copy c: en high at 2 us, vb_lo load steps of 3, 0 and 5 uA, en low at 6.5 us
@@ -29,21 +34,12 @@ ilb vblolb 0 3u
 vddc vddc 0 pwl(0 0 100n {vdd})
 venc enpc 0 pwl(0 0 2u 0 2.001u {vdd} 6.5u {vdd} 6.501u 0 8.5u 0 8.501u {vdd})
 renc enpc enc 1k
-xc vddc 0 enc vgbc vtailc vblolc ptat_ref
-xctc vtailc 0 cap_cmim w=28.3e-6 l=28.3e-6
-xcgc vgbc 0 cparasitic c=300f
-xclc vblolc 0 cparasitic c=1p
+xc vddc 0 enc colc colc colc colc vgbc vblolc holdc ptat_ref
+xppfc 0 0 vblolc holdc loic_p loic_n loqc_p loqc_n vddc 0 lo_ppf
+xgmic 0 0 vgbc colc colc 0 rf_gm
+xgmqc 0 0 vgbc colc colc 0 rf_gm
+xrlc vddc colc 0 rppd w=48u l=69.2u b=0
 ilc vblolc 0 pwl(0 0 2u 0 2.001u 3u 4u 3u 4.001u 0 5u 0 5.001u 5u 6.5u 5u 6.501u 0 8.5u 0 8.501u 3u)
-
-* tail unit probe and load resistor
-* The probe unit sits at the diode's own drain voltage, so it carries the diode
-* current, and 12.5 times that current in one load resistor gives the load drop.
-ecopy pdrive 0 vtaila 0 1
-vprobe pdrive pdrain 0
-xprobe pdrain vtaila 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-vload vload 0 {vdd}
-xrload vload lnode 0 rppd w=12e-6 l=69.2e-6 b=0
-fload lnode 0 vprobe 12.5
 
 * uic starts every node at zero, and no operating point is trusted
 .tran 1n 12u 0 5n uic
@@ -53,16 +49,14 @@ run
 let ia = -i(vdda)
 let ib = -i(vddb)
 let ic = -i(vddc)
-let vtail = v(vtaila)
 let vgb = v(vgba)
 let gtail = v(xa.gt)
 let dropa = v(vdda) - v(vblola)
 let dropc = v(vddc) - v(vblolc)
-let ldrop = v(vload) - v(lnode)
-let iunit = i(vprobe)
-let vtailc = v(vtailc)
+let ldrop = v(vdda) - v(cola)
 let vgbc = v(vgbc)
 let kick = v(xa.kick)
+let hold = v(holda)
 
 * peak collector-emitter voltage, every run and state
 * Every npn13G2 is diode-connected with its emitter on vss, so VCE is its base node.
@@ -82,7 +76,7 @@ echo "vce_q2_v = $&vce_q2"
 echo "vce_max_v = $&vce_max"
 
 * 1 ns grid, so samples are picked by index
-linearize ia ib ic vtail vgb gtail dropa dropc ldrop iunit vtailc vgbc kick
+linearize ia ib ic vgb gtail dropa dropc ldrop vgbc kick hold
 let last = length(time) - 1
 let ia_final = ia[last]
 let ib_final = ib[last]
@@ -108,16 +102,14 @@ let dmax = (dmax + dc + abs(dmax - dc))/2
 let dmax = (dmax + dr + abs(dmax - dr))/2
 
 let idd_ma = ia_final*1e3
-let vtail_v = vtail[last]
 let vgb_v = vgb[last]
 let vgb_tail_v = gtail[last]
 let vb_lo_drop_v = dropa[last]
 let load_drop_v = ldrop[last]
 let vb_lo_margin_v = vb_lo_drop_v - load_drop_v
-let i_unit_ua = iunit[last]*1e6
+let hold_v = hold[last]
 let idd_off_ua = ic[1950]*1e6
 let vb_lo_off_drop_v = dropc[1950]
-let vtail_off_v = vtailc[1950]
 let vgb_off_v = vgbc[1950]
 let idd_off2_ua = ic[8450]*1e6
 let vb_lo_off2_drop_v = dropc[8450]
@@ -127,10 +119,9 @@ let vb_lo_drop_0ua_v = dropc[4950]
 let vb_lo_drop_5ua_v = dropc[5950]
 
 echo "idd_ma = $&idd_ma"
-echo "vtail_v = $&vtail_v"
 echo "vgb_v = $&vgb_v"
 echo "vgb_tail_v = $&vgb_tail_v"
-echo "i_unit_ua = $&i_unit_ua"
+echo "hold_v = $&hold_v"
 echo "vb_lo_drop_v = $&vb_lo_drop_v"
 echo "load_drop_v = $&load_drop_v"
 echo "vb_lo_margin_v = $&vb_lo_margin_v"
@@ -140,7 +131,6 @@ echo "vb_lo_drop_5ua_v = $&vb_lo_drop_5ua_v"
 echo "startup_gate_v = $&startup_gate_v"
 echo "idd_off_ua = $&idd_off_ua"
 echo "vb_lo_off_drop_v = $&vb_lo_off_drop_v"
-echo "vtail_off_v = $&vtail_off_v"
 echo "vgb_off_v = $&vgb_off_v"
 echo "idd_off_ua = $&idd_off2_ua"
 echo "vb_lo_off_drop_v = $&vb_lo_off2_drop_v"

@@ -3,15 +3,12 @@ rf_gm testbench, both transconductors on the rf pins into the switching core
 * supply
 vsup vdd 0 {vdd}
 
-* tail reference, one diode unit at 40 uA
-iref vdd vtail 40u
-xtref vtail vtail 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* gate bias replica, half pair at 0.5 mA with its tail end held at 0.28 V
+* gate bias replica, half pair at 0.5 mA with its tail end held at the 0.12 V
+* that 1 mA gives across the pair's tail resistor
 irep vdd vgb 0.5m
 xmrep vgb vgb srep 0 sg13_hv_nmos w=160u l=0.45u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u
 xrrep srep trep 0 rppd w=10u l=1.65u b=0
-vtrep trep 0 0.28
+vtrep trep 0 0.12
 
 * LNA output, 100 ohm and 150 fF per side
 vrf_p src_p 0 dc 0 ac 0.5 sin(0 0 2.44g 0 0 0)
@@ -26,8 +23,8 @@ vini_p rf_p ini_p 0
 vini_n rf_n ini_n 0
 vinq_p rf_p inq_p 0
 vinq_n rf_n inq_n 0
-xgmi ini_p ini_n vgb vtail oi_p oi_n 0 rf_gm
-xgmq inq_p inq_n vgb vtail oq_p oq_n 0 rf_gm
+xgmi ini_p ini_n vgb oi_p oi_n 0 rf_gm
+xgmq inq_p inq_n vgb oq_p oq_n 0 rf_gm
 
 * drain currents into the quad emitters
 vsi_p ei_p oi_p 0
@@ -35,8 +32,8 @@ vsi_n ei_n oi_n 0
 vsq_p eq_p oq_p 0
 vsq_n eq_n oq_n 0
 
-* LO bases held at the LO common mode, which follows the PTAT load drop
-blo lo_cm 0 v = {vdd} - 0.1 - 0.75*(temper + 273.15)/300.15
+* LO bases 0.1 V (PTAT) below the collectors' common mode, as ptat_ref sets them
+blo lo_cm 0 v = (v(i_p) + v(i_n) + v(q_p) + v(q_n))/4 - 0.1*(temper + 273.15)/300.15
 rloi_p lo_cm loi_p 250
 rloi_n lo_cm loi_n 250
 rloq_p lo_cm loq_p 250
@@ -61,12 +58,11 @@ xwei_n ei_n 0 cparasitic c=10f
 xweq_p eq_p 0 cparasitic c=10f
 xweq_n eq_n 0 cparasitic c=10f
 xwvgb vgb 0 cparasitic c=20f
-xwvtail vtail 0 cparasitic c=20f
 
 * Start the operating point near the bias values. From all nodes at zero,
 * Newton can settle on a false solution with vgb far below ground and the
 * pair off, and ngspice reports no error.
-.nodeset v(vgb)=1.1 v(vtail)=1.0
+.nodeset v(vgb)=1.1
 
 .control
 * bias point
