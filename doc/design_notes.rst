@@ -120,3 +120,58 @@ With ngspice's standard output and error in one file, a "Note:" line landed
 in the middle of a printed transfer value and the flicker bench stopped on a
 garbled number. The bench now keeps the two streams apart and reads result
 lines with a strict number pattern.
+
+Quads overstressed at power-up and on the en edges
+--------------------------------------------------
+
+vb_lo first came from a replica of the loads, 0.84 V below vdd, through a
+follower with 40 uA of pull-up. Every npn13G2 probed in the startup bench's
+transients read 2.37 to 2.62 V collector-emitter after the 100 ns supply ramp,
+1.58 V on the 10 us ramp and 1.51 V on the en rising edge, while the
+steady-state figure was 0.95 V. The collectors reach vdd through the loads at
+once, while vb_lo lagged vdd by about 250 ns behind 8 pF of LO coupling, and
+whenever the pair carried little current the fixed 0.84 V put the emitters far
+below the collectors.
+
+We now take vb_lo from the collectors themselves. Four 100 kohm resistors sense
+the common mode of the outputs, the level shift's 4 uA through them puts the
+sense node 0.1 V below it, and the follower copies that node to vb_lo. The
+bases then follow the collectors in every state. On its own this still left
+the supply ramp, where the reference is not yet running.
+
+Two pull-ups that followed did not work. A pull-up on vb_lo gated by the
+start-up sense node stayed off through the 100 ns ramp, because its own gate
+capacitance and the mirror's drain dragged sense up with vdd, and the quads
+still saw 2.5 V (startup transient at typical, scratch deck). Gated by a node
+that is held at zero by a capacitor, the same pull-up behind the 2 kohm feed
+resistors turned on only above the PMOS threshold and lagged the ramp by
+0.8 V, which gave 1.25 to 1.51 V over the corners. The fix is the hold node:
+it starts at zero on 1 pF, is charged by two mirror units once the loop runs,
+and gates W/L=100 pull-ups placed directly on the LO feed nodes in lo_ppf.
+The worst collector-emitter peak over both ramps and both en edges is now
+1.17 V at slow_cold, during the 100 ns ramp (scratch deck with every npn13G2
+saved, five corners).
+
+Start-up slowed by the quieter reference
+----------------------------------------
+
+With the mirror degeneration, the larger core pair and a 2 pF hold capacitor,
+start-up after the 100 ns ramp took 809 ns at typical and 886 ns at slow_cold
+against the 1000 ns limit (startup bench, schematic). The hold capacitor
+released the LO feed late and the loop left its start-up state at a fifth of
+its current. A 1 pF hold capacitor charged by two units, a start-up device of
+L=2u and a sense pull-down that releases at about a third of the loop current
+brought it to 591 ns at typical and 742 ns at slow_cold.
+
+Reference flicker at the outputs
+--------------------------------
+
+The reference's own 1/f noise is common mode at the outputs and turns
+differential through the output offset. With the LO idle, .noise of the whole
+mixer read 17.8 uV/rtHz at 100 Hz on one output at typical and 20.1 uV/rtHz at
+slow_hot, 96 percent of it from the four devices of the delta-VBE core. Three
+changes took it to 4.16 and 4.57 uV/rtHz (scratch .noise deck, schematic):
+20 kohm in the source of every PMOS on the mirror gate, the core's NMOS pair
+at 20u/4u, and a 1:24 core (eight Nx=3 instances) for 83 mV of delta-VBE. The
+MOS tail sink and its diode went too, replaced by a 120 ohm tail resistor
+that the replica mirrors.
