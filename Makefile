@@ -8,7 +8,7 @@ BENCH ?= conversion
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run sim flicker-shift test unit signoff layout pending clean
+.PHONY: run sim flicker-shift test unit signoff layout layout-plot pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -22,6 +22,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/mixer_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 	@grep extblock: build/layout/magic.log
+
+# picture of the drawn core in doc/
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png
 
 # main job: conversion at the typical corner and the plot of the I and Q outputs
 run: $(VENV)/installed layout

@@ -120,3 +120,18 @@ With ngspice's standard output and error in one file, a "Note:" line landed
 in the middle of a printed transfer value and the flicker bench stopped on a
 garbled number. The bench now keeps the two streams apart and reads result
 lines with a strict number pattern.
+
+Layout of the core
+------------------
+
+The first GDS of the core failed the kit's DRC deck in two places. Magic's
+psubdiffcont painted straight to the edge of the substrate rings put the
+contacts 0.07 um short of their Activ and pSD enclosure (Cnt.c, Cnt.g2), so
+the rings are now painted as diffusion with the contacts 0.15 um inside.
+EXTBlock drawn over each rppd strip on its own left 0.12 um between strips,
+under the 0.31 um that EXTB.b asks, so one block now covers the whole array of
+strips of each load.
+
+Magic extracts each rppd body as a net of its own, which carries the body's
+capacitance to the substrate (about 21 fF a strip). The extracted netlist
+keeps these nets, and LVS leaves them out.

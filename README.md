@@ -33,7 +33,9 @@ estimated wire loads), from one `make test` run of the whole sign-off on
 whose spec table agreed to every digit shown with the earlier `signoff sim`
 runs of each bench. The typical column is the typical corner, and the worst
 column is the worst of slow_cold, slow_hot, fast_cold and fast_hot. No figure
-comes from a model or an extracted layout yet, since neither exists.
+of this table comes from a model or an extracted layout. The core has since
+been drawn, and the figures of the extracted core are in the section on its
+layout below.
 
 | Row | Limit | Typical | Worst of the other corners | Bench |
 |---|---|---|---|---|
@@ -76,13 +78,17 @@ bench) and plots the I and Q outputs to `doc/iq_outputs.png`:
 
     make run
 
-The tests, exactly as CI runs them (the pytest cases of the measurements, then
-`signoff run` on `signoff/iqmixer.toml` at every corner, then the open rows):
+The tests, exactly as CI runs them (the pytest cases of the measurements, the
+layout of the core from its script, then `signoff run` on
+`signoff/iqmixer.toml` and on `signoff/mixer_core.toml` at every corner, then
+the open rows):
 
     make test
 
 Both commands create `build/venv` and install the Python packages of
-`requirements.txt` into it first. On a fresh machine, `bash .ci/run` also
+`requirements.txt` into it first, and both draw the core with `make layout`,
+since every bench simulates its extraction. Magic and KLayout are needed for
+that step. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, python3-venv) and then runs `make test`.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` repeats the flicker estimate at typical with its frozen
@@ -148,25 +154,106 @@ thread each, measured with `/usr/bin/time` around `signoff sim` on this
 | ptat_ref | block bench: ramps, enable and load steps | 11 s |
 | lo_ppf | block bench: the filter into both quads | 15 s |
 | rf_gm | block bench: both transconductors into the quads | 30 s |
+| conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low, extracted core | 73 s |
 
 Each offset seed needs the 50 ns of settling that the specification allows
 before its window of ten LO periods. The flicker bench is the longest single
 run, with 34 minutes of CPU for the four corners other than typical, run side
 by side, or about 8.5 minutes a corner.
 
+## Layout of the core
+
+The two switching quads and their loads (the cell mixer_core) are drawn by
+`layout/mixer_core.tcl`, a Magic script that `make layout` runs. It writes
+`build/layout/mixer_core.gds`, which is built from source every time and never
+committed. The npn13G2 devices are the kit's own cell from `sg13g2_pr.gds`,
+read after `gds readonly true` so that its layers stay as the kit drew them.
+The rppd loads come from Magic's device generator with `bar 0`, and
+`layout/extblock.py` adds the EXTBlock layer over them, which Magic leaves
+out.
+
+![Layout of the mixer core](doc/mixer_core_layout.png)
+
+The picture is made by `make layout-plot` (`layout/plot.py`, KLayout) from
+the GDS that the script writes. The I quad is on the left and the Q quad on
+the right, each with its load above it.
+
+Each quad is a 4 by 4 array of Nx = 1 instances in which every row and every
+column holds each of the four switches once, so the four switches share the
+array's centre as their centroid. Rows alternate in orientation, so that base
+sides face base sides and collector sides face collector sides, and a frame of
+20 dummy devices, each with its three terminals tied to the substrate ring,
+surrounds the array. Row tracks run in Metal3 and the straps that gather them
+in Metal4. The p and n straps of each pair sit at mirrored positions about the
+quad's centre line, and the order of the two tracks of each pair changes from
+row to row. The two quads sit side by side, 45.6 um apart centre to centre,
+with a vss shield from Metal1 to Metal4 between them, and the LO of each quad
+enters from below at its own centre line.
+
+Each load is ten strips of rppd, 3 um wide and 69.2 um long. The outer two are
+dummies with both ends on vdd. The inner eight are wired ABBAABBA, so that
+each resistor is four strips in parallel (the 12 um of the schematic) and both
+share one centroid. LVS merges the parallel strips and instances and drops the
+shorted dummies.
+
+| Pin | Layer | Place |
+|---|---|---|
+| vdd | Metal3 | rail over the top ends of both loads |
+| vss | Metal4 | foot of the shield between the quads, joined to every substrate ring |
+| ei_p, ei_n, loi_p, loi_n | Metal4 | bottom edge, under the I quad |
+| eq_p, eq_n, loq_p, loq_n | Metal4 | bottom edge, under the Q quad |
+| i_p, i_n, q_p, q_n | Metal3 | left ends of the output tracks between each quad and its load |
+
+`signoff run signoff/mixer_core.toml` holds the drawn core to zero DRC
+errors in the kit's deck, an LVS match and its extraction (capacitance only),
+and runs its vce row on the bench `benches/core/conversion.sp`: the whole
+mixer around the extracted core, at 0 and +6 dBm LO and with en low. The
+planted fault `tests/faults/collector_on_wrong_load.patch` lands the n
+collector strap of each quad on the p output track, and LVS catches it.
+
+The wiring capacitance below comes from `signoff extract` of the layout
+(Magic, capacitance only). No coupling was extracted between any net of the I
+quad and any net of the Q quad.
+
+| Net pair | p to n | p total | n total | p to vss | n to vss |
+|---|---|---|---|---|---|
+| loi_p, loi_n (and loq) | 12.70 fF | 23.93 fF | 23.93 fF | 3.41 fF | 3.41 fF |
+| ei_p, ei_n (and eq) | 19.55 fF | 34.42 fF | 34.44 fF | 4.22 fF | 4.22 fF |
+| i_p, i_n (and q) | 14.57 fF | 31.28 fF | 30.60 fF | 8.97 fF | 8.20 fF |
+
+The runs below simulate the whole mixer with the extracted core at the typical
+corner (`signoff sim` of each bench). The schematic's figures, with the
+estimated wire loads that the core has now lost, are those of the results
+table above.
+
+| Figure | Extracted core | Schematic |
+|---|---|---|
+| Supply current (supply) | 2.235 mA | 2.24 mA |
+| Image rejection (function) | 41.68 dB | 41.9 dB |
+| Conversion gain, I and Q (conversion) | 10.62 dB | 10.79 dB |
+| Gain at 0 dBm LO against +6 dBm LO (conversion) | 0.16 dB | 0.17 dB |
+| I/Q phase error, worst of 2.40, 2.44 and 2.48 GHz (quadrature) | 0.94 deg | 0.92 deg |
+| Collector-emitter voltage, all 81 npn13G2 (conversion) | 0.920 V | 0.92 V |
+
+The core's own vce row (mixer_core.toml, the core's 72 npn13G2 with their 40
+dummies) read 0.918 V at typical and 0.951 V at fast_cold in a whole
+`signoff run` of that configuration, against 0.92 V and 0.95 V on the
+schematic.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top level `iqmixer.spice` |
+| layout/ | the Magic script of the core, its EXTBlock step and its picture |
 | benches/ | ngspice decks of the whole mixer, and block benches in `benches/blocks/` |
 | meas/ | the measurements (Python, numpy and scipy) |
 | tests/ | pytest cases of known answer, with their inputs in `tests/cases/` |
-| signoff/ | the configuration, the locked limits and the list of open rows |
+| signoff/ | the configurations, the locked limits and the list of open rows |
 | doc/ | design notes, the design review and plots |
 
 The limits come from the specification and are locked in
-`signoff/iqmixer.limits.toml`. The reference paper behind the design is
+`signoff/iqmixer.limits.toml` and `signoff/mixer_core.limits.toml`. The reference paper behind the design is
 "2.4-GHz Low-Noise Direct-Conversion Receiver With Deep N-Well Vertical-NPN
 BJT Operating Near Cutoff Frequency", IEEE Transactions on Microwave Theory
 and Techniques, vol. 59, no. 12, December 2011, sections III-B and III-C.
