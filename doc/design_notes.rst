@@ -175,3 +175,18 @@ changes took it to 4.16 and 4.57 uV/rtHz (scratch .noise deck, schematic):
 at 20u/4u, and a 1:24 core (eight Nx=3 instances) for 83 mV of delta-VBE. The
 MOS tail sink and its diode went too, replaced by a 120 ohm tail resistor
 that the replica mirrors.
+
+Layout of the core
+------------------
+
+The first GDS of the core failed the kit's DRC deck in two places. Magic's
+psubdiffcont painted straight to the edge of the substrate rings put the
+contacts 0.07 um short of their Activ and pSD enclosure (Cnt.c, Cnt.g2), so
+the rings are now painted as diffusion with the contacts 0.15 um inside.
+EXTBlock drawn over each rppd strip on its own left 0.12 um between strips,
+under the 0.31 um that EXTB.b asks, so one block now covers the whole array of
+strips of each load.
+
+Magic extracts each rppd body as a net of its own, which carries the body's
+capacitance to the substrate (about 21 fF a strip). The extracted netlist
+keeps these nets, and LVS leaves them out.
