@@ -13,6 +13,10 @@ def settle_delay(time, current, reference, final_window, band=0.02):
     already inside the band at the reference gives 0. A current that leaves
     the band inside the final window never settled, which is an error.
     """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("the current or its time is not a finite number at every sample")
     start, stop = final_window
     if not (reference < start < stop <= time[-1]):
         raise MeasureError("the final window must follow the reference and lie inside the data")

@@ -21,7 +21,7 @@ def read_table(path, names):
 
     Returns the scale as "time" (or "frequency") and each named vector. A
     missing file or column, a short or ragged row, or a value that is not a
-    number raises MeasureError.
+    finite number raises MeasureError.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -42,6 +42,8 @@ def read_table(path, names):
             data.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(np.isfinite(data[-1])):
+            raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()}")
     if len(data) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     table = np.array(data)

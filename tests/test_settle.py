@@ -27,6 +27,14 @@ def test_late_start_is_counted_from_the_reference():
     assert delay == pytest.approx(0.8e-6, abs=2e-10)
 
 
+@pytest.mark.parametrize("where", [0.5e-6, 2e-6, 4.5e-6])
+def test_nan_samples_fail(where):
+    current = np.where(TIME < 1.8e-6, 0.1, 2.3)
+    current[np.argmin(np.abs(TIME - where))] = np.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        settle_delay(TIME, current, 1e-6, (4e-6, 5e-6))
+
+
 def test_current_that_never_settles_fails():
     current = 2.3 + 0.2 * np.sin(2 * np.pi * 1e6 * TIME)
     with pytest.raises(MeasureError, match="still leaves"):

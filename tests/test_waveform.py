@@ -2,7 +2,9 @@ import os
 
 import pytest
 
-from meas.waveform import MeasureError, read_table
+import numpy as np
+
+from meas.waveform import MeasureError, read_table, report
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -30,8 +32,27 @@ def test_missing_column():
 
 @pytest.mark.parametrize(
     "name, message",
-    [("garbled.txt", "not a number"), ("ragged.txt", "fields"), ("backwards.txt", "does not increase")],
+    [
+        ("garbled.txt", "not a number"),
+        ("ragged.txt", "fields"),
+        ("backwards.txt", "does not increase"),
+        ("nan_value.txt", ":3: not a finite number"),
+        ("inf_value.txt", ":3: not a finite number"),
+    ],
 )
 def test_broken_tables_fail(name, message):
     with pytest.raises(MeasureError, match=message):
         read_table(case(name), ["v(i_p)"])
+
+
+def test_report_prints_the_figure(capsys):
+    report("gain_db", 10.789, 2)
+    report("npn_count", 41, 0)
+    assert capsys.readouterr().out == "gain_db = 10.79\nnpn_count = 41\n"
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf])
+def test_report_refuses_what_is_not_a_number(capsys, value):
+    with pytest.raises(MeasureError, match="not a finite number"):
+        report("gain_db", value)
+    assert capsys.readouterr().out == ""
