@@ -1,5 +1,7 @@
 """Plot of the I and Q outputs from a conversion run, for the README and datasheet."""
 
+import os
+import re
 import sys
 
 import matplotlib
@@ -10,8 +12,41 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import tran  # noqa: E402
 from .waveform import MeasureError, read_table  # noqa: E402
 
+CORE = "mixer_core"
 
-def main(table, picture):
+
+def _read(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file, so the run that made the table is unknown")
+    with open(path) as handle:
+        return handle.read()
+
+
+def run_title(table):
+    """What made the table, from the run folder that holds it.
+
+    signoff runs each bench at each corner in BENCH/CORNER, heads run.sp with
+    the corner's conditions, and marks an extracted cell in cells.spice.
+    """
+    folder = os.path.dirname(os.path.abspath(table))
+    corner = os.path.basename(folder)
+    bench = os.path.basename(os.path.dirname(folder))
+    head = _read(os.path.join(folder, "run.sp")).split("\n", 1)[0]
+    match = re.fullmatch(r"\* run at (.+)", head.strip())
+    if not match:
+        raise MeasureError(f"{folder}/run.sp does not begin with the conditions of its run: {head!r}")
+    cells = _read(os.path.join(folder, "cells.spice"))
+    if not re.search(rf"(?im)^\.subckt\s+{CORE}\s", cells):
+        raise MeasureError(f"{folder}/cells.spice holds no {CORE}")
+    extracted = re.search(rf"(?im)^\*\s*{CORE}, extracted\b", cells)
+    netlist = "extracted core" if extracted else "schematic"
+    state = os.path.splitext(os.path.basename(table))[0]
+    return f"{state}, {bench} bench, {corner} ({match[1]}), {netlist}"
+
+
+def draw(table):
+    """The I and Q outputs over the measuring window, titled with the run that made them."""
+    title = run_title(table)
     data = read_table(table, tran.OUTPUTS)
     time = data["time"]
     inside = (time >= tran.WINDOW[0]) & (time <= tran.WINDOW[1])
@@ -21,11 +56,15 @@ def main(table, picture):
         axis.plot(1e9 * time[inside], 1e3 * wave[inside], colour, linewidth=1, label=path.upper())
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential output (mV)")
-    axis.set_title("RF at -40 dBm, 20 MHz above a 0 dBm LO, schematic, typical", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(picture)
+    return figure
+
+
+def main(table, picture):
+    draw(table).savefig(picture)
 
 
 if __name__ == "__main__":

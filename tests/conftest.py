@@ -6,10 +6,7 @@ def write_table(path, columns):
     """A table in the layout that wrdata gives with wr_singlescale and wr_vecnames."""
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(names), comments="")
 
 
 @pytest.fixture
