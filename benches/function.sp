@@ -13,10 +13,10 @@ ven en_source 0 {vdd}
 ren en_source en 1k
 
 .control
-save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) i(vdd)
+save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) i(vdd) v(vdd)
 tran 10p 150n 49n 10p
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) i(vdd)
+wrdata function.txt v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) i(vdd) v(vdd)
 .endc
 .end

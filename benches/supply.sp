@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 ven en_source 0 {en_on * vdd}
 ren en_source en 1k
 
-.save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) i(vdd)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) i(vdd) v(vdd)
 .save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 
 .control

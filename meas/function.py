@@ -3,7 +3,6 @@
 import sys
 
 from . import mixer, tran
-from .running import require_running
 from .waveform import MeasureError, report
 
 F_LO = 2.44e9
@@ -11,7 +10,7 @@ F_LO = 2.44e9
 
 def main():
     data = tran.load("function.txt")
-    require_running(tran.supply_ma(data), tran.lo_amplitudes(data, F_LO))
+    tran.check_running(data, F_LO)
     i_phasor, q_phasor = tran.outputs(data)
     rf = tran.rf_phasor(data, F_LO + tran.F_IF)
     report("irr_db", mixer.image_rejection_db(i_phasor, q_phasor))

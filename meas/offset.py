@@ -3,7 +3,6 @@
 import sys
 
 from . import tone, tran
-from .running import require_running
 from .waveform import MeasureError, report
 
 F_LO = 2.44e9
@@ -12,14 +11,14 @@ WINDOW = (50e-9, 50e-9 + 10 / F_LO)
 
 def main():
     data = tran.load("offset.txt")
-    lo = tran.lo_amplitudes(data, F_LO, WINDOW)
-    require_running(tran.supply_ma(data, WINDOW), lo)
+    idd, lo = tran.check_running(data, F_LO, WINDOW)
     time = data["time"]
     for path in ("i", "q"):
         wave = tran.differential(data, f"v({path}_p)", f"v({path}_n)")
         report(f"offset_{path}_mv", 1e3 * tone.mean(time, wave, *WINDOW))
     report("lo_i_v", lo[0])
     report("lo_q_v", lo[1])
+    report("idd_ma", idd)
 
 
 if __name__ == "__main__":

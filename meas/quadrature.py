@@ -3,7 +3,6 @@
 import sys
 
 from . import mixer, tran
-from .running import require_running
 from .waveform import MeasureError, report
 
 BAND = {"2p40": 2.40e9, "2p44": 2.44e9, "2p48": 2.48e9}
@@ -12,7 +11,7 @@ BAND = {"2p40": 2.40e9, "2p44": 2.44e9, "2p48": 2.48e9}
 def main():
     for label, f_lo in BAND.items():
         data = tran.load(f"quadrature_{label}.txt")
-        require_running(tran.supply_ma(data), tran.lo_amplitudes(data, f_lo))
+        tran.check_running(data, f_lo)
         i_phasor, q_phasor = tran.outputs(data)
         report("imbalance_db", mixer.gain_imbalance_db(i_phasor, q_phasor))
         report("imbalance_deg", mixer.phase_error_deg(i_phasor, q_phasor))

@@ -3,7 +3,6 @@
 import sys
 
 from . import tran
-from .running import require_running
 from .waveform import MeasureError, report
 
 F_LO = 2.44e9
@@ -12,8 +11,7 @@ WINDOW = (50e-9, 75e-9)
 
 def main():
     data = tran.load("supply_on.txt")
-    idd = tran.supply_ma(data, WINDOW)
-    require_running(idd, tran.lo_amplitudes(data, F_LO, WINDOW))
+    idd, _ = tran.check_running(data, F_LO, WINDOW)
     report("idd_ma", idd)
 
     data = tran.load("supply_off.txt")

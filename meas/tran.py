@@ -2,9 +2,8 @@
 
 import os
 
-import numpy as np
-
 from . import tone
+from .running import require_running
 from .waveform import read_table, run_dir
 
 F_IF = 20e6
@@ -14,11 +13,13 @@ OUTPUTS = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
 RF_PINS = ["v(rf_p)", "v(rf_n)"]
 LO_BASES = ["v(xdut.loi_p)", "v(xdut.loi_n)", "v(xdut.loq_p)", "v(xdut.loq_n)"]
 SUPPLY = "i(vdd)"
+VDD = "v(vdd)"
+COLUMNS = OUTPUTS + RF_PINS + LO_BASES + [SUPPLY, VDD]
 
 
 def load(name, extra=()):
     path = os.path.join(run_dir(), name)
-    return read_table(path, OUTPUTS + RF_PINS + LO_BASES + [SUPPLY] + list(extra))
+    return read_table(path, COLUMNS + [column for column in extra if column not in COLUMNS])
 
 
 def differential(data, positive, negative):
@@ -56,13 +57,22 @@ def supply_ma(data, window=WINDOW):
     return -1e3 * tone.mean(data["time"], data[SUPPLY], *window)
 
 
-def lo_frequency(rf_frequency):
-    return rf_frequency - F_IF
+def load_drops(data, window=WINDOW):
+    """Mean drop across the I and Q loads: vdd less the mean of each path's outputs."""
+    time = data["time"]
+    drops = []
+    for path in ("i", "q"):
+        level = 0.5 * (data[f"v({path}_p)"] + data[f"v({path}_n)"])
+        drops.append(tone.mean(time, data[VDD] - level, *window))
+    return tuple(drops)
 
 
-def peak_over_window(time, value, window):
-    inside = (time >= window[0]) & (time <= window[1])
-    return float(np.max(value[inside]))
+def check_running(data, f_lo, window=WINDOW):
+    """Supply current and LO amplitudes over the window, once both paths are shown running."""
+    idd = supply_ma(data, window)
+    lo = lo_amplitudes(data, f_lo, window)
+    require_running(idd, lo, load_drops(data, window))
+    return idd, lo
 
 
 def phasor_of(data, positive, negative, freq, window=WINDOW):
