@@ -1,4 +1,4 @@
-conversion: gain at 0 and +6 dBm LO, device voltages running and with en low
+conversion: gain at 0 and +6 dBm LO, device voltages running, under strong RF and with en low
 .param f_lo = 2.44g
 .param f_rf = 2.46g
 .param lo_dbm = 0
@@ -29,6 +29,14 @@ reset
 tran 10p 150n 49n 10p
 wrdata conversion_6dbm.txt all
 
+* strong signal: +6 dBm LO and the compression bench's largest RF level, over
+* one period of the 20 MHz output
+alterparam rf_dbm = -8
+reset
+tran 10p 100n 49n 10p
+wrdata conversion_strong.txt all
+
+alterparam rf_dbm = -40
 alterparam en_on = 0
 reset
 tran 10p 60n 49n 10p

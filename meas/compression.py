@@ -3,20 +3,19 @@
 import sys
 
 from . import tran
-from .running import require_running
 from .settle import compression_point
 from .waveform import MeasureError, report
 
 F_LO = 2.44e9
-LEVELS = {"m40": -40.0, "m20": -20.0, "m16": -16.0, "m12": -12.0, "m8": -8.0}
-WINDOW = (50e-9, 100e-9)
+LEVELS = {"m40": -40.0, "m16": -16.0, "m12": -12.0, "m8": -8.0}
+WINDOW = (20e-9, 70e-9)
 
 
 def main():
     levels, i_amplitudes, q_amplitudes = [], [], []
     for label, dbm in LEVELS.items():
         data = tran.load(f"compression_{label}.txt")
-        require_running(tran.supply_ma(data, WINDOW), tran.lo_amplitudes(data, F_LO, WINDOW))
+        tran.check_running(data, F_LO, WINDOW)
         i_phasor, q_phasor = tran.outputs(data, WINDOW)
         levels.append(dbm)
         i_amplitudes.append(abs(i_phasor))

@@ -1,37 +1,65 @@
-"""Start-up delay from supply ramps and an en edge."""
+"""Start-up delay from supply ramps and en edges, and the voltages across every npn13G2 on the way."""
 
-import os
 import sys
 
+from . import stress, tran
 from .running import require_running
 from .settle import settle_delay
-from .waveform import MeasureError, read_table, report, run_dir
+from .waveform import MeasureError, report
 
 # ramp end in each run; en drops 3 us after the fast ramp and returns 1 us later
 FAST_RAMP = 100e-9
 SLOW_RAMP = 10e-6
-EN_RISE = FAST_RAMP + 4.001e-6
+EN_FALL = FAST_RAMP + 3e-6
+EN_LOW_END = FAST_RAMP + 4e-6
+EN_RISE = EN_LOW_END + 1e-9
+EN_LOW_WINDOW = (EN_FALL + 0.5e-6, EN_LOW_END)
+# An en edge that does nothing would read as settled at once, so the delay
+# after it counts only once en low has taken the supply current under a
+# tenth of its running value.
+EN_LOW_SHARE = 0.1
+COLUMNS = tran.OUTPUTS + [tran.SUPPLY, tran.VDD]
 
 
-def supply_current(name):
-    data = read_table(os.path.join(run_dir(), name), ["i(vdd)"])
-    return data["time"], -data["i(vdd)"] * 1e3
+def settled(data, reference):
+    """Delay after `reference` until the supply current stays within 2 percent, and that current."""
+    # to the picosecond, as ngspice writes its stop time
+    window = (round(reference + 2e-6, 12), round(reference + 3e-6, 12))
+    delay, final = settle_delay(data["time"], -1e3 * data[tran.SUPPLY], reference, window)
+    require_running(final, load_drops=tran.load_drops(data, window))
+    return delay, final
 
 
 def main():
-    time, idd = supply_current("startup_fast.txt")
-    delay, final = settle_delay(time, idd, FAST_RAMP, (FAST_RAMP + 2e-6, FAST_RAMP + 3e-6))
-    require_running(final)
-    report("delay_ns", delay * 1e9, 1)
-    delay, final = settle_delay(time, idd, EN_RISE, (EN_RISE + 2e-6, EN_RISE + 3e-6))
-    require_running(final)
+    devices = stress.devices()
+    report("npn_count", len(devices), 0)
+
+    fast = stress.load("startup_fast.txt", devices, COLUMNS)
+    delay, running = settled(fast, FAST_RAMP)
     report("delay_ns", delay * 1e9, 1)
 
-    time, idd = supply_current("startup_slow.txt")
-    delay, final = settle_delay(time, idd, SLOW_RAMP, (SLOW_RAMP + 2e-6, SLOW_RAMP + 3e-6))
-    require_running(final)
+    idd_low = tran.supply_ma(fast, EN_LOW_WINDOW)
+    report("idd_en_low_ua", idd_low * 1e3, 3)
+    if not idd_low < EN_LOW_SHARE * running:
+        raise MeasureError(
+            f"supply current fell only to {idd_low:.4g} mA of {running:.4g} mA while en was low, so the en edge is not timed"
+        )
+    delay, _ = settled(fast, EN_RISE)
     report("delay_ns", delay * 1e9, 1)
-    report("idd_settled_ma", final)
+
+    slow = stress.load("startup_slow.txt", devices, COLUMNS)
+    delay, running = settled(slow, SLOW_RAMP)
+    report("delay_ns", delay * 1e9, 1)
+    report("idd_settled_ma", running)
+
+    transients = [
+        ("100 ns supply ramp", fast, (0.0, EN_FALL)),
+        ("en falling", fast, (EN_FALL, EN_LOW_END)),
+        ("en rising", fast, (EN_LOW_END, fast["time"][-1])),
+        ("10 us supply ramp", slow, (0.0, slow["time"][-1])),
+    ]
+    for label, data, window in transients:
+        stress.report_worst(stress.device_peaks(data, devices, window), label)
 
 
 if __name__ == "__main__":

@@ -3,65 +3,78 @@
 import numpy as np
 import pytest
 
-from conftest import write_table
-from meas import conversion, offset, supply
+from meas import compression, conversion, function, offset, quadrature, supply
 from meas.waveform import MeasureError
+from records import device_columns, figures, mixer_columns, run_folder, spikes, values, write
 
-F_LO = 2.44e9
-
-
-def mixer_record(path, uneven_time, idd_ma=2.3, lo_volts=0.4, offset_i=0.012, offset_q=-0.004):
-    time = uneven_time[uneven_time <= 80e-9]
-    lo = 0.5 * lo_volts * np.cos(2 * np.pi * F_LO * time)
-    lo_q = 0.5 * lo_volts * np.sin(2 * np.pi * F_LO * time)
-    columns = {
-        "time": time,
-        "v(i_p)": 1.7 + offset_i / 2 + 0 * time,
-        "v(i_n)": 1.7 - offset_i / 2 + 0 * time,
-        "v(q_p)": 1.7 + offset_q / 2 + 0 * time,
-        "v(q_n)": 1.7 - offset_q / 2 + 0 * time,
-        "v(rf_p)": 0 * time,
-        "v(rf_n)": 0 * time,
-        "v(xdut.loi_p)": 1.65 + lo,
-        "v(xdut.loi_n)": 1.65 - lo,
-        "v(xdut.loq_p)": 1.65 + lo_q,
-        "v(xdut.loq_n)": 1.65 - lo_q,
-        "i(vdd)": -idd_ma * 1e-3 + 0 * time,
-    }
-    write_table(path, columns)
+I_PHASOR = 0.03 * np.exp(0.4j)
+RF_PHASOR = 0.01 * np.exp(-1.1j)
 
 
-def figures(text):
-    return [line.split("=")[0].strip() for line in text.splitlines() if "=" in line]
+def quadrature_pair(gain=1.0, phase_deg=90.0):
+    """I and Q output phasors for RF above the LO, with Q `phase_deg` ahead of I."""
+    return I_PHASOR, gain * I_PHASOR * np.exp(1j * np.radians(phase_deg))
+
+
+def rejection_db(gain, phase_error_deg):
+    """Image rejection of a pair with amplitude ratio `gain` and a phase error."""
+    cosine = np.cos(np.radians(phase_error_deg))
+    return 10 * np.log10((1 + 2 * gain * cosine + gain**2) / (1 - 2 * gain * cosine + gain**2))
+
+
+# offset and supply
 
 
 def test_offset_of_a_running_mixer(tmp_path, monkeypatch, capsys, uneven_time):
-    mixer_record(tmp_path / "offset.txt", uneven_time)
+    time = uneven_time[uneven_time <= 80e-9]
+    write(tmp_path / "offset.txt", mixer_columns(time, idd_ma=2.6, offsets=(0.012, -0.004)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     offset.main()
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["offset_i_mv"]) == pytest.approx(12.0, abs=1e-3)
-    assert float(lines["offset_q_mv"]) == pytest.approx(-4.0, abs=1e-3)
+    lines = dict(figures(capsys.readouterr().out))
+    assert lines["offset_i_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert lines["offset_q_mv"] == pytest.approx(-4.0, abs=1e-3)
+    assert lines["idd_ma"] == pytest.approx(2.6, abs=1e-4)
     # straight lines between steps of up to 10 ps shave 0.1 percent off a 2.44 GHz tone
-    assert float(lines["lo_i_v"]) == pytest.approx(0.4, rel=3e-3)
+    assert lines["lo_i_v"] == pytest.approx(0.4, rel=3e-3)
 
 
-@pytest.mark.parametrize("idd_ma, lo_volts", [(0.0, 0.4), (2.3, 0.0)])
-def test_dead_mixer_prints_no_offset(tmp_path, monkeypatch, capsys, uneven_time, idd_ma, lo_volts):
-    mixer_record(tmp_path / "offset.txt", uneven_time, idd_ma=idd_ma, lo_volts=lo_volts, offset_i=0, offset_q=0)
+@pytest.mark.parametrize(
+    "idd_ma, lo_volts, drops",
+    [
+        (0.0, (0.4, 0.4), (0.75, 0.75)),
+        (2.24, (0.0, 0.4), (0.75, 0.75)),
+        (2.24, (0.4, 0.0), (0.75, 0.75)),
+        (1.25, (0.4, 0.4), (0.75, 0.0)),
+        (1.75, (0.4, 0.4), (0.0, 0.94)),
+        (1.75, (0.4, 0.4), (0.94, 0.0)),
+    ],
+)
+def test_dead_mixer_or_path_prints_no_offset(tmp_path, monkeypatch, capsys, uneven_time, idd_ma, lo_volts, drops):
+    time = uneven_time[uneven_time <= 80e-9]
+    write(tmp_path / "offset.txt", mixer_columns(time, idd_ma=idd_ma, lo_volts=lo_volts, drops=drops))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError, match="not running|do not switch"):
+    with pytest.raises(MeasureError, match="not running|does not switch"):
         offset.main()
     assert figures(capsys.readouterr().out) == []
 
 
 def test_dead_mixer_prints_no_supply_current(tmp_path, monkeypatch, capsys, uneven_time):
-    mixer_record(tmp_path / "supply_on.txt", uneven_time, idd_ma=0.002)
-    mixer_record(tmp_path / "supply_off.txt", uneven_time, idd_ma=0.0)
+    time = uneven_time[uneven_time <= 80e-9]
+    write(tmp_path / "supply_on.txt", mixer_columns(time, idd_ma=0.002, drops=(0.0, 0.0)))
+    write(tmp_path / "supply_off.txt", mixer_columns(time, idd_ma=0.0, drops=(0.0, 0.0)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="not running"):
         supply.main()
     assert figures(capsys.readouterr().out) == []
+
+
+def test_supply_current_running_and_off(tmp_path, monkeypatch, capsys, uneven_time):
+    time = uneven_time[uneven_time <= 80e-9]
+    write(tmp_path / "supply_on.txt", mixer_columns(time, idd_ma=2.24))
+    write(tmp_path / "supply_off.txt", mixer_columns(time, idd_ma=0.00002, drops=(0.0, 0.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    supply.main()
+    assert figures(capsys.readouterr().out) == [("idd_ma", 2.24), ("idd_off_ua", 0.02)]
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):
@@ -70,26 +83,248 @@ def test_missing_record_fails(tmp_path, monkeypatch):
         supply.main()
 
 
-def device_record(first, second):
-    time = np.linspace(0, 1e-9, 11)
-    return {
-        "time": time,
-        "v(c1)": first + 0 * time,
-        "v(c2)": second + 0 * time,
-        "v(b)": 0.9 + 0 * time,
-        "v(e)": 0.0 * time,
+def test_record_without_vdd_fails(tmp_path, monkeypatch, uneven_time):
+    time = uneven_time[uneven_time <= 80e-9]
+    columns = mixer_columns(time)
+    del columns["v(vdd)"]
+    write(tmp_path / "offset.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no column v\\(vdd\\)"):
+        offset.main()
+
+
+# function and quadrature
+
+
+def test_image_rejection_and_gain_of_the_whole_mixer(tmp_path, monkeypatch, capsys, uneven_time):
+    write(tmp_path / "function.txt", mixer_columns(uneven_time, outputs=quadrature_pair(gain=1.1), rf=RF_PHASOR))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    function.main()
+    lines = dict(figures(capsys.readouterr().out))
+    assert lines["irr_db"] == pytest.approx(rejection_db(1.1, 0.0), abs=0.01)
+    assert lines["irr_db"] == pytest.approx(26.44, abs=0.01)
+    assert lines["gain_i_db"] == pytest.approx(20 * np.log10(3.0), abs=0.01)
+    assert lines["gain_q_db"] == pytest.approx(20 * np.log10(3.3), abs=0.01)
+
+
+def test_rf_below_the_lo_reads_as_image(tmp_path, monkeypatch, capsys, uneven_time):
+    write(tmp_path / "function.txt", mixer_columns(uneven_time, outputs=quadrature_pair(1.1, -90.0), rf=RF_PHASOR))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    function.main()
+    assert values(capsys.readouterr().out, "irr_db") == [pytest.approx(-26.44, abs=0.01)]
+
+
+BAND = {"2p40": (2.40e9, 1.05, 92.0), "2p44": (2.44e9, 1 / 1.1, 87.0), "2p48": (2.48e9, 1.0, 90.5)}
+
+
+def write_band(folder, time, **running):
+    for label, (f_lo, gain, phase) in BAND.items():
+        columns = mixer_columns(time, outputs=quadrature_pair(gain, phase), f_lo=f_lo, **running)
+        write(folder / f"quadrature_{label}.txt", columns)
+
+
+def test_imbalance_across_the_band(tmp_path, monkeypatch, capsys, uneven_time):
+    write_band(tmp_path, uneven_time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    quadrature.main()
+    out = capsys.readouterr().out
+    assert values(out, "imbalance_db") == pytest.approx([0.4238, 0.8279, 0.0], abs=2e-3)
+    assert values(out, "imbalance_deg") == pytest.approx([2.0, 3.0, 0.5], abs=0.02)
+    for label, (_, gain, phase) in BAND.items():
+        assert values(out, f"irr_{label}_db") == [pytest.approx(rejection_db(gain, phase - 90), abs=0.05)]
+
+
+def test_negated_q_is_180_degrees_out(tmp_path, monkeypatch, capsys, uneven_time):
+    for label, (f_lo, _, _) in BAND.items():
+        i_phasor, q_phasor = quadrature_pair()
+        write(tmp_path / f"quadrature_{label}.txt", mixer_columns(uneven_time, outputs=(i_phasor, -q_phasor), f_lo=f_lo))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    quadrature.main()
+    assert values(capsys.readouterr().out, "imbalance_deg") == pytest.approx([180.0] * 3, abs=0.02)
+
+
+# conversion
+
+
+def conversion_record(time, peaks, base=0.9, **mixer):
+    """A conversion state whose device xq1 to xq3 collectors peak at `peaks` at 70 ns."""
+    return mixer_columns(time, **mixer), device_columns(time, spikes(time, peaks, 70e-9), base=base)
+
+
+def write_conversion(folder, time, strong_peaks=(1.2, 1.0, 1.1), strong_base=0.9, **running):
+    source = 2 * RF_PHASOR
+    extra = {"v(rfs_p)": np.real(source / 2 * np.exp(2j * np.pi * conversion.F_RF * time))}
+    extra["v(rfs_n)"] = -extra["v(rfs_p)"]
+    i_phasor, q_phasor = quadrature_pair(gain=1.1)
+    states = {
+        "0dbm": conversion_record(time, (1.2, 1.0, 1.1), outputs=(i_phasor, q_phasor), rf=RF_PHASOR, **running),
+        "6dbm": conversion_record(time, (1.1, 1.0, 1.3), outputs=(i_phasor * 31 / 30, q_phasor), rf=RF_PHASOR, **running),
+        "strong": conversion_record(time, strong_peaks, base=strong_base, rf=10 * RF_PHASOR, **running),
     }
+    for state, parts in states.items():
+        write(folder / f"conversion_{state}.txt", *parts, extra)
+    off = time[time <= 65e-9]
+    columns = mixer_columns(off, idd_ma=0.00002, drops=(0.0, 0.0), lo_volts=(0.0, 0.0))
+    write(folder / "conversion_off.txt", columns, device_columns(off, spikes(off, (2.4, 2.3, 2.5), 55e-9)))
 
 
-@pytest.mark.parametrize("first, second", [(1.1, 1.3), (1.3, 1.1)])
-def test_worst_device_either_order(first, second):
-    devices = [("xq1", "c1", "b", "e"), ("xq2", "c2", "b", "e")]
-    peaks = conversion.device_peaks(device_record(first, second), devices, (0, 1e-9))
-    assert max(peak[1] for peak in peaks) == pytest.approx(1.3)
-    assert max(peak[2] for peak in peaks) == pytest.approx(0.9 - 1.1)
+def test_conversion_known_answers(tmp_path, monkeypatch, capsys, uneven_time):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_conversion(folder, uneven_time)
+    conversion.main()
+    out = capsys.readouterr().out
+    assert values(out, "npn_count") == [3]
+    assert values(out, "gain_db") == pytest.approx([20 * np.log10(3.0), 20 * np.log10(3.3)], abs=0.01)
+    assert values(out, "gain_source_db") == pytest.approx([20 * np.log10(1.5), 20 * np.log10(1.65)], abs=0.01)
+    assert values(out, "lo_delta_db") == pytest.approx([20 * np.log10(31 / 30), 0.0], abs=0.01)
+    assert values(out, "vce_peak_v") == pytest.approx([1.2, 1.3, 1.2, 2.5], abs=1e-9)
+    assert values(out, "vbc_peak_v") == pytest.approx([-0.1, -0.1], abs=1e-9)
+    assert values(out, "idd_off_ua") == [0.02]
+    assert "LO 0dbm: worst collector-emitter in xq1" in out
+    assert "LO 6dbm: worst collector-emitter in xq3" in out
+    assert "en low: worst collector-emitter in xq3" in out
 
 
-def test_unsaved_device_net_fails():
-    devices = [("xq1", "c1", "b", "e"), ("xq3", "c3", "b", "e")]
-    with pytest.raises(MeasureError, match="c3"):
-        conversion.device_peaks(device_record(1.1, 1.3), devices, (0, 1e-9))
+@pytest.mark.parametrize("peaks, name", [((1.29, 1.0, 1.1), "xq1"), ((1.1, 1.0, 1.29), "xq3")])
+def test_strong_signal_worst_device_first_and_last(tmp_path, monkeypatch, capsys, uneven_time, peaks, name):
+    folder = run_folder(tmp_path, monkeypatch)
+    # a base 0.66 V above the 1.0 V collectors: forward-biased, as seen under strong RF
+    write_conversion(folder, uneven_time, strong_peaks=peaks, strong_base=1.66)
+    conversion.main()
+    out = capsys.readouterr().out
+    assert values(out, "vce_peak_v")[2] == pytest.approx(1.29, abs=1e-9)
+    assert values(out, "vbc_peak_v")[1] == pytest.approx(0.66, abs=1e-9)
+    assert f"strong RF at +6 dBm LO: worst collector-emitter in {name}" in out
+
+
+def test_conversion_without_a_strong_record_fails(tmp_path, monkeypatch, uneven_time):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_conversion(folder, uneven_time)
+    (folder / "conversion_strong.txt").unlink()
+    with pytest.raises(MeasureError, match="conversion_strong.txt: no such file"):
+        conversion.main()
+
+
+def test_conversion_with_a_nan_device_fails(tmp_path, monkeypatch, uneven_time):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_conversion(folder, uneven_time)
+    path = folder / "conversion_6dbm.txt"
+    lines = path.read_text().split("\n")
+    fields = lines[3000].split()
+    fields[-3] = "nan"
+    lines[3000] = " ".join(fields)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="not a finite number"):
+        conversion.main()
+
+
+def test_conversion_without_the_netlist_fails(tmp_path, monkeypatch, uneven_time):
+    write_conversion(tmp_path, uneven_time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="run.sp: no such file"):
+        conversion.main()
+
+
+# compression
+
+# compression in dB at each level, for I and for Q
+COMPRESSION = {-40.0: (0.0, 0.0), -16.0: (0.5, 0.3), -12.0: (1.5, 1.0), -8.0: (3.0, 2.5)}
+
+
+def write_levels(folder, time, dead_at_12dbm=None, **running):
+    for label, level in compression.LEVELS.items():
+        amplitudes = [10 ** ((10.0 + level - drop) / 20) for drop in COMPRESSION[level]]
+        state = dead_path(dead_at_12dbm) if dead_at_12dbm is not None and level == -12.0 else running
+        columns = mixer_columns(time, outputs=(amplitudes[0], 1j * amplitudes[1]), **state)
+        write(folder / f"compression_{label}.txt", columns)
+
+
+def test_compression_point_of_each_path(tmp_path, monkeypatch, capsys, uneven_time):
+    write_levels(tmp_path, uneven_time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    compression.main()
+    # I crosses 1 dB halfway in power from -16 to -12 dBm, Q exactly at -12 dBm
+    halfway = 10 * np.log10((10 ** -1.6 + 10 ** -1.2) / 2)
+    assert values(capsys.readouterr().out, "p1db_dbm") == pytest.approx([halfway, -12.0], abs=0.01)
+
+
+@pytest.mark.parametrize("dead", [0, 1])
+def test_dead_path_at_one_level_prints_no_compression(tmp_path, monkeypatch, capsys, uneven_time, dead):
+    write_levels(tmp_path, uneven_time, dead_at_12dbm=dead)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="path is not running"):
+        compression.main()
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_missing_level_fails(tmp_path, monkeypatch, uneven_time):
+    write_levels(tmp_path, uneven_time)
+    (tmp_path / "compression_m8.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="compression_m8.txt: no such file"):
+        compression.main()
+
+# refusals of every bench measurement
+
+
+def dead_path(path):
+    """One transconductor off, as at fast_hot, where the supply current alone does not show it."""
+    drops = [0.75, 0.75]
+    drops[path] = 0.0
+    return {"idd_ma": 1.75, "drops": tuple(drops)}
+
+
+def write_offset(folder, time, **running):
+    write(folder / "offset.txt", mixer_columns(time[time <= 80e-9], **running))
+
+
+def write_supply(folder, time, **running):
+    short = time[time <= 80e-9]
+    write(folder / "supply_on.txt", mixer_columns(short, **running))
+    write(folder / "supply_off.txt", mixer_columns(short, idd_ma=2e-5, drops=(0.0, 0.0)))
+
+
+def write_function(folder, time, **running):
+    write(folder / "function.txt", mixer_columns(time, outputs=quadrature_pair(), rf=RF_PHASOR, **running))
+
+
+BENCHES = {
+    "offset": (offset, write_offset, "offset.txt"),
+    "supply": (supply, write_supply, "supply_on.txt"),
+    "function": (function, write_function, "function.txt"),
+    "quadrature": (quadrature, write_band, "quadrature_2p44.txt"),
+    "compression": (compression, write_levels, "compression_m12.txt"),
+    "conversion": (conversion, write_conversion, "conversion_6dbm.txt"),
+}
+
+
+@pytest.mark.parametrize("path", [0, 1])
+@pytest.mark.parametrize("bench", sorted(BENCHES))
+def test_dead_path_prints_nothing(tmp_path, monkeypatch, capsys, uneven_time, bench, path):
+    module, writer, _ = BENCHES[bench]
+    folder = run_folder(tmp_path, monkeypatch)
+    writer(folder, uneven_time, **dead_path(path))
+    with pytest.raises(MeasureError, match=f"the {'IQ'[path]} path is not running"):
+        module.main()
+    assert [name for name, _ in figures(capsys.readouterr().out)] in ([], ["npn_count"])
+
+
+@pytest.mark.parametrize(
+    "damage, message", [("nan", "not a finite number"), ("nonsense", "not a number"), (None, "no such file")]
+)
+@pytest.mark.parametrize("bench", sorted(BENCHES))
+def test_garbled_or_missing_record_fails(tmp_path, monkeypatch, uneven_time, bench, damage, message):
+    module, writer, record = BENCHES[bench]
+    folder = run_folder(tmp_path, monkeypatch)
+    writer(folder, uneven_time)
+    path = folder / record
+    if damage is None:
+        path.unlink()
+    else:
+        lines = path.read_text().split("\n")
+        fields = lines[2000].split()
+        fields[1] = damage
+        lines[2000] = " ".join(fields)
+        path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match=message):
+        module.main()
