@@ -1,0 +1,47 @@
+"""Deliberate bugs in the measurements, applied to a copy, each of which its tests must catch."""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FAULTS = os.path.join(ROOT, "tests", "faults")
+CATCHERS = {
+    "en_idle": ["tests/test_startup.py"],
+    "gate_floor": ["tests/test_running.py"],
+    "gate_no_loads": ["tests/test_benches.py", "-k", "dead"],
+    "plot_fixed_title": ["tests/test_plot.py"],
+    "report_nan": ["tests/test_waveform.py"],
+    "settle_nan": ["tests/test_settle.py"],
+    "swap_outputs": ["tests/test_benches.py", "-k", "function or rejection or band or negated"],
+    "table_nan": ["tests/test_waveform.py"],
+    "worst_min": ["tests/test_stress.py"],
+    "worst_skips_nan": ["tests/test_stress.py"],
+}
+
+
+def test_every_fault_has_its_tests():
+    names = sorted(name[: -len(".patch")] for name in os.listdir(FAULTS) if name.endswith(".patch"))
+    assert names == sorted(CATCHERS)
+
+
+@pytest.mark.parametrize("fault", sorted(CATCHERS))
+def test_fault_is_caught(tmp_path, fault):
+    path = os.path.join(FAULTS, f"{fault}.patch")
+    with open(path) as handle:
+        assert handle.readline().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    skip = shutil.ignore_patterns("__pycache__", "faults")
+    shutil.copytree(os.path.join(ROOT, "meas"), copy / "meas", ignore=skip)
+    shutil.copytree(os.path.join(ROOT, "tests"), copy / "tests", ignore=skip)
+    with open(path) as handle:
+        applied = subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch"], cwd=copy, stdin=handle, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    command = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", *CATCHERS[fault]]
+    result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    # pytest exits 1 only when tests ran and failed; an error in collection is no catch
+    summary = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
+    assert result.returncode == 1 and "failed" in summary and "error" not in summary, result.stdout[-3000:]
