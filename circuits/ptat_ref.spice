@@ -70,8 +70,8 @@ xrsf vdd sf vss rppd w=4u l=77.6u b=0
 xpf vss lg vb_lo vb_lo sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * start-up
-* one mirror unit against a 1.6 uA pull-down raises sense once the loop carries
-* a fifth of its current, and kick is en and not sense
+* one mirror unit against a 3 uA pull-down raises sense once the loop carries
+* a third of its current, and kick is en and not sense
 xmps sense pg sps vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrsps vdd sps vss rppd w=1u l=77.6u b=0
 xnpd sense vdd vss vss sg13_hv_nmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -80,7 +80,7 @@ xkp2 kick en_b kx vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xkn1 kick sense vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkn2 kick en_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* L=4u limits the kick to about 25 uA
+* L=2u limits the kick to about 50 uA
 xmst pg kick vss vss sg13_hv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * enable
@@ -88,11 +88,11 @@ xip en_b en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xin en_b en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LO feed hold
-* hold is low while en is low and for a few hundred nanoseconds after the loop
-* starts, and turns on the pull-ups of the LO feed in lo_ppf, so that the quad
-* bases ride up with the collectors. It starts at zero on its 2 pF and is
-* charged by one mirror unit once the loop runs, which works through a supply
-* ramp whatever the start-up logic does at low vdd.
+* hold is low while en is low and for about 150 ns after the loop starts, and
+* turns on the pull-ups of the LO feed in lo_ppf, so that the quad bases ride
+* up with the collectors. It starts at zero on its 1 pF and is charged by two
+* mirror units once the loop runs, which works through a supply ramp whatever
+* the start-up logic does at low vdd.
 xmh hold pg sh vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xrsh vdd sh vss rppd w=2u l=77.6u b=0
 xch hold vss cap_cmim w=25.8u l=25.8u

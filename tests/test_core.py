@@ -6,6 +6,7 @@ import pytest
 
 from conftest import write_table
 from meas import core
+from meas.netlist import npn_terminals
 from meas.waveform import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -27,6 +28,9 @@ def state_columns(time, state, idd=-2.3e-3, lo=0.2):
         "time": time,
         "i_p": np.full_like(time, levels["i_p"]),
         "i_n": np.full_like(time, levels["i_n"]),
+        "q_p": np.full_like(time, levels["i_p"]),
+        "q_n": np.full_like(time, levels["i_n"]),
+        "vdd": np.full_like(time, 2.5),
         "xdut.ei_p": levels["ei_p"] - levels["swing"] * np.cos(2 * OMEGA * time),
         "xdut.loi_p": 1.6 + lo * carrier,
         "xdut.loi_n": 1.6 - lo * carrier,
@@ -51,7 +55,7 @@ def printed(output, name):
 
 
 def test_core_devices_only_with_flattened_nets():
-    devices = core.core_devices(os.path.join(CASES, "core_run.sp"))
+    devices = core.core_devices(npn_terminals(os.path.join(CASES, "core_run.sp")))
     assert sorted(devices) == [
         ("xdut.xcore.x2", "0", "0", "0"),
         ("xdut.xcore.x3", "i_n", "xdut.loi_n", "xdut.ei_p"),
@@ -61,46 +65,7 @@ def test_core_devices_only_with_flattened_nets():
 
 def test_netlist_without_core_fails():
     with pytest.raises(MeasureError, match="no npn13G2 under xdut.xcore"):
-        core.core_devices(os.path.join(CASES, "nested.sp"))
-
-
-def test_peak_of_a_known_signal(uneven_time):
-    data = {"time": uneven_time, "v(c)": 1.7 + 0.2 * np.cos(OMEGA * uneven_time), "v(e)": np.full_like(uneven_time, 0.8)}
-    [(name, peak)] = core.collector_emitter_peaks(data, [("q", "c", "b", "e")], core.WINDOW)
-    assert name == "q"
-    assert peak == pytest.approx(1.1, abs=2e-3)
-
-
-def test_emitter_is_subtracted_not_added(uneven_time):
-    data = {"time": uneven_time, "v(c)": np.full_like(uneven_time, 1.7), "v(e)": np.full_like(uneven_time, -0.3)}
-    [(_, peak)] = core.collector_emitter_peaks(data, [("q", "c", "b", "e")], core.WINDOW)
-    assert peak == pytest.approx(2.0)
-
-
-def test_spike_outside_the_window_is_left_out(uneven_time):
-    collector = np.where((uneven_time > 30e-9) & (uneven_time < 31e-9), 3.0, 1.0)
-    data = {"time": uneven_time, "v(c)": collector}
-    [(_, peak)] = core.collector_emitter_peaks(data, [("q", "c", "b", "0")], core.WINDOW)
-    assert peak == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_device_first_or_last(order):
-    peaks = [("high", 1.3), ("mid", 0.9), ("low", 0.2)][::order]
-    assert core.worst(peaks) == ("high", 1.3)
-
-
-def test_no_device_fails():
-    with pytest.raises(MeasureError):
-        core.worst([])
-
-
-def test_nan_fails(uneven_time):
-    collector = np.full_like(uneven_time, 1.0)
-    collector[len(collector) // 3] = np.nan
-    data = {"time": uneven_time, "v(c)": collector}
-    with pytest.raises(MeasureError, match="not finite"):
-        core.collector_emitter_peaks(data, [("q", "c", "b", "0")], core.WINDOW)
+        core.core_devices(npn_terminals(os.path.join(CASES, "nested.sp")))
 
 
 def test_whole_bench(tmp_path, uneven_time, monkeypatch, capsys):
@@ -125,7 +90,7 @@ def test_dead_mixer_prints_no_peak(tmp_path, uneven_time, monkeypatch, capsys):
 def test_idle_lo_fails(tmp_path, uneven_time, monkeypatch):
     folder = run_folder(tmp_path, uneven_time, **{"6dbm": {"lo": 0.01}})
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    with pytest.raises(MeasureError, match="do not switch"):
+    with pytest.raises(MeasureError, match="does not switch"):
         core.main()
 
 

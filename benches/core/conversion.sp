@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 ven en_source 0 {en_on * vdd}
 ren en_source en 1k
 
-.save i(vdd) v(i_p) v(i_n) v(q_p) v(q_n)
+.save i(vdd) v(vdd) v(i_p) v(i_n) v(q_p) v(q_n)
 .save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 .save v(xdut.ei_p) v(xdut.ei_n) v(xdut.eq_p) v(xdut.eq_n)
 

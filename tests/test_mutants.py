@@ -8,7 +8,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FAULTS = os.path.join(ROOT, "tests", "faults")
+MUTANTS = os.path.join(ROOT, "tests", "mutants")
 CATCHERS = {
     "en_idle": ["tests/test_startup.py"],
     "gate_floor": ["tests/test_running.py"],
@@ -23,24 +23,24 @@ CATCHERS = {
 }
 
 
-def test_every_fault_has_its_tests():
-    names = sorted(name[: -len(".patch")] for name in os.listdir(FAULTS) if name.endswith(".patch"))
+def test_every_mutant_has_its_tests():
+    names = sorted(name[: -len(".patch")] for name in os.listdir(MUTANTS) if name.endswith(".patch"))
     assert names == sorted(CATCHERS)
 
 
-@pytest.mark.parametrize("fault", sorted(CATCHERS))
-def test_fault_is_caught(tmp_path, fault):
-    path = os.path.join(FAULTS, f"{fault}.patch")
+@pytest.mark.parametrize("mutant", sorted(CATCHERS))
+def test_mutant_is_caught(tmp_path, mutant):
+    path = os.path.join(MUTANTS, f"{mutant}.patch")
     with open(path) as handle:
         assert handle.readline().startswith("Deliberate test bug")
     copy = tmp_path / "copy"
-    skip = shutil.ignore_patterns("__pycache__", "faults")
+    skip = shutil.ignore_patterns("__pycache__", "mutants", "faults")
     shutil.copytree(os.path.join(ROOT, "meas"), copy / "meas", ignore=skip)
     shutil.copytree(os.path.join(ROOT, "tests"), copy / "tests", ignore=skip)
     with open(path) as handle:
         applied = subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch"], cwd=copy, stdin=handle, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    command = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", *CATCHERS[fault]]
+    command = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", *CATCHERS[mutant]]
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     # pytest exits 1 only when tests ran and failed; an error in collection is no catch
     summary = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
