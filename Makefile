@@ -6,7 +6,7 @@ BENCH ?= conversion
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run sim flicker-shift test unit signoff pending clean
+.PHONY: run sim flicker-shift flicker-seeds test unit signoff pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -22,9 +22,22 @@ run: $(VENV)/installed
 sim: $(VENV)/installed
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the flicker estimate with its frozen instants moved by half a step, at typical
+# The flicker estimate at typical with its frozen instants as they are and moved
+# by half a step. It fails unless both corners of each path agree within 0.5 dB.
+# The comparison reads each run's figures, so a run that failed fails it too.
 flicker-shift: $(VENV)/installed
-	FLICKER_SHIFT=0.5 signoff sim $(CONFIG) flicker --corner typical --out build/flicker_shift
+	-signoff sim $(CONFIG) flicker --corner typical --samples 0 --out build/flicker_plain
+	-FLICKER_SHIFT=0.5 signoff sim $(CONFIG) flicker --corner typical --samples 0 --out build/flicker_shift
+	python3 -m meas.flicker shift build/flicker_plain/spec/flicker/typical build/flicker_shift/spec/flicker/typical
+
+# The flicker corner over mismatch seeds at typical and slow_hot, summed up in
+# doc/flicker_seeds.rst with every seed that failed. Two runs at a time.
+SEEDS ?= 20
+SEED_CORNERS := typical slow_hot
+SEED_SIM = signoff sim $(CONFIG) flicker --samples $(SEEDS) -j 2
+flicker-seeds: $(VENV)/installed
+	for corner in $(SEED_CORNERS); do $(SEED_SIM) --corner $$corner --out build/flicker_seeds/$$corner || true; done
+	python3 -m meas.flicker seeds doc/flicker_seeds.rst $(SEEDS) "$(SEED_SIM)" $(foreach corner,$(SEED_CORNERS),$(corner)=build/flicker_seeds/$(corner))
 
 unit: $(VENV)/installed
 	python3 -m pytest -q tests

@@ -1,5 +1,6 @@
 """Baseband flicker corner of the whole mixer, an estimate from .noise at frozen LO phases."""
 
+import datetime
 import os
 import re
 import subprocess
@@ -15,20 +16,30 @@ from .waveform import MeasureError, read_table, report, run_dir
 
 F_LO = 2.44e9
 PERIOD = 1 / F_LO
-SETTLE = 50e-9
+# The LO at the quad bases is steady within 5 ns of the start, and the supply
+# current within 0.1 percent after 10 ns.
+SETTLE = 10e-9
 BASES = ["loi_p", "loi_n", "loq_p", "loq_n"]
-OUTPUTS = {"i": "v(i_p,i_n)", "q": "v(q_p,q_n)"}
+OUTPUTS = {"i": ("i_p", "i_n"), "q": ("q_p", "q_n")}
+RF_PINS = ("rf_p", "rf_n")
 FLICKER_SWEEP = "dec 4 100 100meg"
 FLOOR_SWEEP = "dec 4 1meg 10meg"
-# Signs are taken in rounds for the largest contributors. The rest keep a plus
-# sign, which bounds their share from above, and the printed unsigned share
-# says how much of the estimate that is. Each .tf costs an operating point.
-SIGNED_SHARE = 0.99
-BOUNDED_SHARE = 0.1
-MOST_SIGNED = 24
-SIGN_ROUNDS = 3
-# bench parts that belong to the next stage, not to the mixer
-EXCLUDED = ("rvga",)
+FLOOR_BAND = (1e6, 1e7)
+# Each frozen point must draw the running circuit's supply current and load
+# drop within this fraction. A dead path or reference is far outside it.
+FROZEN_TOLERANCE = 0.05
+# Devices without a sign keep a plus sign, which bounds them from above. All
+# of them together may move the corner by no more than this between that
+# bound and leaving them out.
+SIGN_TOLERANCE_DB = 0.1
+# instants at which the RF divider is measured
+DIVIDER_INSTANTS = 8
+HELPER = "sgn"
+# bench parts that belong to the next stage or to the sign helpers, not to the mixer
+EXCLUDED = ("rvga", "r" + HELPER)
+# the RF source's own resistors in the bench
+SOURCE = ("rrf_p", "rrf_n")
+NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
 
 
 def environment(name):
@@ -55,15 +66,12 @@ def ngspice(directory, deck, log):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
     # a singular first step that gmin stepping then gets past is only a warning;
-    # the supply current read at every operating point shows the outcome
+    # every frozen operating point is held to the running circuit's currents
     for pattern in ("aborted", "Error", "error:", "Too many iterations"):
         if pattern in both:
             line = next(line for line in both.splitlines() if pattern in line)
             raise MeasureError(f"{deck}: {line.strip()}")
     return text
-
-
-NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)$"
 
 
 def deck_head(title, top, lo_on):
@@ -86,9 +94,15 @@ def deck_head(title, top, lo_on):
     ]
 
 
+def load_drop(vdd, positive, negative):
+    """Drop across a path's loads, from the supply to the common mode of its outputs."""
+    return vdd - (positive + negative) / 2
+
+
 def lo_cycle(directory):
     """Base voltages of both quads over the last of two LO cycles after settling,
-    and the cycle mean of every net, to start the frozen operating points from."""
+    the cycle mean of every net, to start the frozen operating points from, and
+    the running circuit's supply current and load drops."""
     top = os.path.join(os.getcwd(), "circuits", "iqmixer.spice")
     lines = deck_head("flicker: LO at the quad bases over one steady cycle", top, 1)
     deck = os.path.join(directory, "lo_cycle.sp")
@@ -121,7 +135,10 @@ def lo_cycle(directory):
         amplitudes.append(abs(tone.phasor(time, wave, F_LO, *window)))
     require_running(idd, amplitudes)
     means = {net: tone.mean(time, data[f"v({net})"], *window) for net in nets}
-    return data, window, means, amplitudes
+    running = {"idd": idd}
+    for output, (positive, negative) in OUTPUTS.items():
+        running[output] = load_drop(means["vdd"], means[positive], means[negative])
+    return data, window, means, amplitudes, running
 
 
 def nodesets(means):
@@ -134,7 +151,11 @@ def nodesets(means):
 
 
 def held_top(directory):
-    """The top level with a DC source in series with each quad base."""
+    """The top level with a DC source in series with each quad base.
+
+    Each source's positive end is the core's side, so that the core's base
+    sits at the LO net plus the source's value.
+    """
     path = os.path.join(os.getcwd(), "circuits", "iqmixer.spice")
     with open(path) as handle:
         text = handle.read()
@@ -149,7 +170,7 @@ def held_top(directory):
         words[words.index(base)] = base + "_held"
     lines[core[0]] = " ".join(words)
     ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
-    holds = [f"vhold_{base} {base} {base}_held dc 0" for base in BASES]
+    holds = [f"vhold_{base} {base}_held {base} dc 0" for base in BASES]
     lines[ends[-1] : ends[-1]] = holds
     held = os.path.join(directory, "held_iqmixer.spice")
     with open(held, "w") as handle:
@@ -158,30 +179,84 @@ def held_top(directory):
 
 
 def coupling_bridges(deck):
-    """Nets across each cap_cmim that joins an rf pin to the inside of a transconductor."""
-    pairs = []
+    """Gate nets behind the RF coupling capacitors: (transconductor, net from rf_p, net from rf_n).
+
+    A coupling capacitor is any cap_cmim with one end on an rf pin, and the
+    capacitors of one subcircuit instance form one transconductor.
+    """
+    found = {}
     for name, cell, nets in leaf_instances(deck):
-        if cell == "cap_cmim" and name.startswith("xdut.xgm"):
-            if nets[0] in ("rf_p", "rf_n"):
-                pairs.append((nets[0], nets[1]))
-            elif nets[1] in ("rf_p", "rf_n"):
-                pairs.append((nets[1], nets[0]))
-    if len(pairs) != 4:
-        raise MeasureError(f"expected four RF coupling capacitors, found {len(pairs)}")
-    return pairs
+        if cell != "cap_cmim" or not set(nets[:2]) & set(RF_PINS):
+            continue
+        pin, gate = (nets[0], nets[1]) if nets[0] in RF_PINS else (nets[1], nets[0])
+        group = name.rsplit(".", 1)[0]
+        found.setdefault(group, {}).setdefault(pin, []).append(gate)
+    groups = []
+    for group, pins in sorted(found.items()):
+        if any(len(pins.get(pin, [])) != 1 for pin in RF_PINS):
+            raise MeasureError(f"{group} does not couple each rf pin through one capacitor")
+        groups.append((group, pins["rf_p"][0], pins["rf_n"][0]))
+    if not groups:
+        raise MeasureError("no RF coupling capacitors found")
+    return groups
 
 
-def flicker_probes(deck):
-    """(device name in .noise, positive net, negative net) across each flicker source."""
-    probes = []
+def flicker_source(cell):
+    """How .noise names a kit device's flicker source (its first letter) and the
+    terminals across which the source sits, or None for a cell without one."""
+    if cell.startswith(("sg13_hv_", "sg13_lv_")) and cell.endswith(("nmos", "pmos")):
+        return "n", (0, 2)
+    if cell.startswith("npn13g2"):
+        return "q", (1, 2)
+    if cell in ("rppd", "rsil", "rhigh"):
+        return "n", (0, 1)
+    return None
+
+
+def device_key(device):
+    """Kind letter and instance path of a device as .noise names it:
+    q.xdut.x1.qnpn13g2 is ("q", "xdut.x1"), and a device at the top has None."""
+    parts = device.split(".")
+    return (parts[0], ".".join(parts[1:-1])) if len(parts) > 2 else None
+
+
+def flicker_pairs(deck):
+    """Pairs of nets across the flicker sources, and the pair of each device.
+
+    Devices in parallel share their terminals, and so the transfer from a
+    probe across them, so one pair serves them all. The order of a pair's nets
+    flips a device's sign at every instant alike, which the square of its
+    average does not see.
+    """
+    across = {}
     for name, cell, nets in leaf_instances(deck):
-        if cell in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            probes.append((f"n.{name}.n{cell}", nets[0], nets[2]))
-        elif cell.startswith("npn13g2"):
-            probes.append((f"q.{name}.q{cell}", nets[1], nets[2]))
-        elif cell == "rppd":
-            probes.append((f"n.{name}.nr1", nets[0], nets[1]))
-    return probes
+        source = flicker_source(cell)
+        if source is None:
+            continue
+        letter, terminals = source
+        pair = tuple(sorted(nets[index] for index in terminals))
+        if pair[0] != pair[1]:
+            across[(letter, name)] = pair
+    pairs = sorted(set(across.values()))
+    return pairs, {key: pairs.index(pair) for key, pair in across.items()}
+
+
+def sign_helpers(pairs):
+    """Two noise helpers for each pair of nets, whose output powers give the sign of the transfer.
+
+    Each helper is a 1 ohm resistor shorted by a 0 V source. Current-controlled
+    sources copy its noise current across the pair and, with the helper's sign,
+    across both outputs, so the two powers differ by four times the cross term
+    of the pair's transfer and the outputs' own. No DC flows in any of them,
+    and they load no node.
+    """
+    lines = []
+    for number, (first, second) in enumerate(pairs):
+        for tag, ends in (("p", ("n", "p")), ("m", ("p", "n"))):
+            name = f"{HELPER}{tag}{number}"
+            lines += [f"r{name} {name} 0 1", f"v{name} {name} 0 dc 0", f"f{name}x {first} {second} v{name} 1"]
+            lines += [f"f{name}{output} {output}_{ends[0]} {output}_{ends[1]} v{name} 1" for output in OUTPUTS]
+    return lines
 
 
 def hold_values(data, window, count, shift):
@@ -199,19 +274,48 @@ def alter_holds(row):
     return [f"alter @v.xdut.vhold_{base}[dc] = {value:.9e}" for base, value in zip(BASES, row)]
 
 
-def noise_pass(directory, held, holds, bridges, starts):
+def frozen_state(instant):
+    lines = ["op", "let frozen_idd = -i(vdd)", "let frozen_vdd = v(vdd)"]
+    lines += [f"let frozen_{net} = v({net})" for pins in OUTPUTS.values() for net in pins]
+    values = " ".join(f"$&frozen_{net}" for net in ["idd", "vdd", *(net for pins in OUTPUTS.values() for net in pins)])
+    return lines + [f'echo "frozen {instant} {values}"', "destroy all"]
+
+
+def divider(variant, instant, groups):
+    """Power gain from the RF source to each transconductor's differential gate."""
+    sweep = f"lin 1 {F_LO:g} {F_LO:g}" if variant == "flicker" else FLOOR_SWEEP
+    lines = [f"ac {sweep}"]
+    for number, (_, positive, negative) in enumerate(groups):
+        lines += [
+            f"let gate_{number} = mag(v({positive}) - v({negative}))",
+            f"let power_{number} = mean(gate_{number} * gate_{number})",
+            f'echo "divider {variant} {instant} {number} $&power_{number}"',
+        ]
+    return lines + ["destroy all"]
+
+
+def noise_pass(directory, held, holds, groups, starts, pairs):
+    """One deck: at each instant, the open RF coupling for the flicker and the
+    bridged coupling for the white floor, each with its operating point."""
     lines = deck_head("flicker: frozen-phase noise", held, 0) + starts
-    lines += [f"cbridge{index} {rf} {gate} 1e-18" for index, (rf, gate) in enumerate(bridges)]
-    lines += [".control", "set filetype=ascii", "alter @vrf_p[acmag] = 1"]
+    bridges = [(pin, gate) for _, *gates in groups for pin, gate in zip(RF_PINS, gates)]
+    lines += [f"cbridge{index} {pin} {gate} 1e-18" for index, (pin, gate) in enumerate(bridges)]
+    lines += sign_helpers(pairs)
+    lines += [".control", "set filetype=binary", "alter @vrf_p[acmag] = 1"]
+    step = max(1, len(holds) // DIVIDER_INSTANTS)
     for variant, sweep in (("flicker", FLICKER_SWEEP), ("floor", FLOOR_SWEEP)):
         if variant == "floor":
             lines += [f"alter cbridge{index} = 1" for index in range(len(bridges))]
         for instant, row in enumerate(holds):
             lines += alter_holds(row)
-            lines += ["op", "let idd_now = -i(vdd)", f'echo "idd {variant} {instant} $&idd_now"']
-            for output, expression in OUTPUTS.items():
+            # the bridges carry no DC, so the floor runs find the same operating points
+            if variant == "flicker":
+                lines += frozen_state(instant)
+            if instant % step == 0:
+                lines += divider(variant, instant, groups)
+            for output, (positive, negative) in OUTPUTS.items():
                 lines += [
-                    f"noise {expression} vrf_p {sweep} 1",
+                    f"noise v({positive},{negative}) vrf_p {sweep} 1",
                     "setplot previous",
                     f"write noise_{variant}_{output}_{instant}.raw",
                     "destroy all",
@@ -219,11 +323,54 @@ def noise_pass(directory, held, holds, bridges, starts):
     lines += [".endc", ".end"]
     with open(os.path.join(directory, "frozen_noise.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    text = ngspice(directory, "frozen_noise.sp", "frozen_noise.log")
-    return [1e3 * float(value) for value in re.findall(r"^idd \w+ \d+ " + NUMBER, text, re.MULTILINE)]
+    return ngspice(directory, "frozen_noise.sp", "frozen_noise.log")
+
+
+def check_frozen(text, count, running):
+    """Hold every frozen operating point to the running circuit's supply current
+    and to each path's load drop."""
+    width = 2 + 2 * len(OUTPUTS)
+    pattern = r"^frozen (\d+)" + f" {NUMBER}" * width + "$"
+    states = {int(instant): [float(value) for value in values] for instant, *values in re.findall(pattern, text, re.MULTILINE)}
+    if sorted(states) != list(range(count)):
+        raise MeasureError(f"{len(states)} frozen operating points read, {count} expected")
+    for instant, (idd, vdd, *outputs) in sorted(states.items()):
+        where = f"frozen point at instant {instant}"
+        require_running(1e3 * idd)
+        checks = [("supply current", 1e3 * idd, running["idd"], "mA")]
+        for index, output in enumerate(OUTPUTS):
+            drop = load_drop(vdd, outputs[2 * index], outputs[2 * index + 1])
+            checks.append((f"{output} load drop", drop, running[output], "V"))
+        for label, frozen, run, unit in checks:
+            if not abs(frozen - run) <= FROZEN_TOLERANCE * abs(run):
+                raise MeasureError(
+                    f"{where}: {label} {frozen:.4g} {unit} against {run:.4g} {unit} running, "
+                    f"more than {100 * FROZEN_TOLERANCE:g} percent apart"
+                )
+
+
+def source_scale(text, count, groups):
+    """How much less of the RF source's noise the gates see at the LO than at the floor's
+    frequencies with the coupling bridged, averaged over the transconductors."""
+    powers = {}
+    for variant, instant, number, value in re.findall(r"^divider (\w+) (\d+) (\d+) " + NUMBER + "$", text, re.MULTILINE):
+        powers.setdefault((variant, int(number)), []).append(float(value))
+    step = max(1, count // DIVIDER_INSTANTS)
+    expected = len(range(0, count, step))
+    ratios = []
+    for number, (group, _, _) in enumerate(groups):
+        at_lo = powers.get(("flicker", number), [])
+        bridged = powers.get(("floor", number), [])
+        if len(at_lo) != expected or len(bridged) != expected:
+            raise MeasureError(f"{group}: {len(at_lo)} and {len(bridged)} divider readings, {expected} expected of each")
+        if not (min(at_lo) > 0 and min(bridged) > 0):
+            raise MeasureError(f"{group}: the RF source does not reach the gates")
+        ratios.append(np.mean(at_lo) / np.mean(bridged))
+    return float(np.mean(ratios))
 
 
 def read_noise(directory, variant, output, instant):
+    """Frequencies, the mixer's devices, and the output power of each sign helper at the lowest frequency."""
     path = os.path.join(directory, f"noise_{variant}_{output}_{instant}.raw")
     plot, vectors = read_raw(path)
     if "Spectral" not in plot:
@@ -232,120 +379,73 @@ def read_noise(directory, variant, output, instant):
     frequency = dict(vectors).get("frequency")
     if frequency is None:
         raise MeasureError(f"{path}: no frequency")
-    devices = {
-        name: values
-        for name, values in flickermath.split_devices(vectors).items()
-        if not name.startswith(EXCLUDED)
-    }
-    return frequency, devices
+    devices = {}
+    helpers = {}
+    for name, (amplitude, white) in flickermath.split_devices(vectors).items():
+        if name.startswith("r" + HELPER):
+            helpers[name[1:]] = amplitude[0] ** 2 + white[0]
+        elif not name.startswith(EXCLUDED):
+            devices[name] = (amplitude, white)
+    return frequency, devices, helpers
 
 
-def sign_pass(directory, held, holds, probes, plan, round_number):
-    """Sign of each planned (output, probe index) transfer at every instant.
+def helper_signs(helpers, count):
+    """Sign of each pair's transfer from the powers of its two helpers."""
+    signs = []
+    for number in range(count):
+        plus, minus = helpers.get(f"{HELPER}p{number}"), helpers.get(f"{HELPER}m{number}")
+        if plus is None or minus is None:
+            raise MeasureError(f"the sign helpers of pair {number} are missing from the noise output")
+        signs.append(flickermath.helper_sign(plus, minus))
+    return signs
 
-    Devices in parallel share their terminals, and so the transfer from a
-    probe across them, so one .tf serves each pair of nets. This deck has no
-    .nodeset, because ngspice 45 crashes in tf when one is given. The supply
-    current read at each instant shows the mixer running.
+
+def estimate(flicker, signs, pair_of):
+    """Flicker density of each output from the devices with a sign, and the bound of those without.
+
+    flicker[output][device] holds [instant, frequency] amplitudes, and
+    signs[output] holds [instant, pair] signs. A device without a pair keeps
+    a plus sign at every instant.
     """
-    pairs = sorted({(positive, negative) for _, positive, negative in probes})
-    pair_of = {index: pairs.index((positive, negative)) for index, (_, positive, negative) in enumerate(probes)}
-    runs = sorted({(output, pair_of[index]) for output, index in plan})
-    lines = deck_head("flicker: transfer signs at frozen phases", held, 0) + [".option noopiter"]
-    lines += [f"iprobe{number} {positive} {negative} dc 0" for number, (positive, negative) in enumerate(pairs)]
-    lines += [".control"]
-    for instant, row in enumerate(holds):
-        lines += alter_holds(row)
-        lines += ["op", "let idd_now = -i(vdd)", f'echo "idd signs {instant} $&idd_now"', "destroy all"]
-        for output, number in runs:
-            lines += [
-                f"tf {OUTPUTS[output]} iprobe{number}",
-                f'echo "sign {instant} {output} {number} $&transfer_function"',
-                "destroy all",
-            ]
-    lines += [".endc", ".end"]
-    deck = f"frozen_signs_{round_number}.sp"
-    with open(os.path.join(directory, deck), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    text = ngspice(directory, deck, f"frozen_signs_{round_number}.log")
-    by_pair = {}
-    for instant, output, number, value in re.findall(r"^sign (\d+) (\w) (\d+) " + NUMBER, text, re.MULTILINE):
-        by_pair[(output, int(number), int(instant))] = 1.0 if float(value) >= 0 else -1.0
-    expected = len(runs) * len(holds)
-    if len(by_pair) != expected:
-        raise MeasureError(f"{len(by_pair)} transfer signs read, {expected} expected")
-    idd = [1e3 * float(value) for value in re.findall(r"^idd signs \d+ " + NUMBER, text, re.MULTILINE)]
-    if len(idd) != len(holds):
-        raise MeasureError(f"{len(idd)} operating points read in the sign runs, {len(holds)} expected")
-    require_running(min(idd))
-    return {
-        (output, index, instant): by_pair[(output, pair_of[index], instant)]
-        for output, index in plan
-        for instant in range(len(holds))
-    }
-
-
-def device_signs(signs, output, index, count):
-    """Signs of one device's transfer over the instants, plus where it was not taken."""
-    if (output, index, 0) not in signs:
-        return np.ones(count)
-    return np.array([signs[(output, index, instant)] for instant in range(count)])
-
-
-def estimate(flicker, signs, index_of, count):
-    """Flicker density of each output, and the part of it at the lowest
-    frequency that comes from devices whose signs were not taken."""
     psd = {}
     bounded = {}
     for output, devices in flicker.items():
         psd[output] = 0.0
         bounded[output] = 0.0
         for name, rows in devices.items():
-            index = index_of.get(name)
-            average = flickermath.signed_average(rows, device_signs(signs, output, index, count))
-            psd[output] = psd[output] + average**2
-            if (output, index, 0) not in signs:
-                bounded[output] += average[0] ** 2
+            pair = pair_of.get(device_key(name))
+            if pair is None:
+                bounded[output] = bounded[output] + np.mean(rows, axis=0) ** 2
+            else:
+                average = flickermath.signed_average(rows, np.asarray(signs[output])[:, pair])
+                psd[output] = psd[output] + average**2
+        width = np.zeros(next(iter(devices.values())).shape[1])
+        psd[output] = psd[output] + width
+        bounded[output] = bounded[output] + width
     return psd, bounded
 
 
-def next_signs(flicker, signs, index_of, bounded, psd, first):
-    """The next devices to take signs for, largest unsigned contribution first.
+def bounded_corner(frequency, psd, bounded, floor, devices, pair_of):
+    """Corner with the devices that have no sign at their bound.
 
-    The first round covers most of the unsigned flicker. Later rounds run
-    only where unsigned devices still make over a tenth of the estimate, and
-    cover most of that part.
+    MeasureError names the largest of them where together they could move
+    the corner by more than SIGN_TOLERANCE_DB.
     """
-    plan = []
-    for output, devices in flicker.items():
-        unsigned = {
-            name: np.mean(rows[:, 0]) ** 2
-            for name, rows in devices.items()
-            if (output, index_of.get(name), 0) not in signs
-        }
-        if first:
-            target = SIGNED_SHARE * sum(unsigned.values())
-            if target <= 0:
-                raise MeasureError(f"no flicker noise reaches output {output}")
-        elif bounded[output] > BOUNDED_SHARE * psd[output][0]:
-            target = SIGNED_SHARE * bounded[output]
-        else:
-            continue
-        covered = 0.0
-        for name in sorted(unsigned, key=unsigned.get, reverse=True)[:MOST_SIGNED]:
-            if covered >= target:
-                break
-            if name not in index_of:
-                raise MeasureError(f"flicker source {name} has no probe")
-            plan.append((output, index_of[name]))
-            covered += unsigned[name]
-    return plan
+    moved = flickermath.bound_shift_db(frequency, psd, bounded, floor)
+    if moved > SIGN_TOLERANCE_DB:
+        bounds = {name: float(np.mean(rows[:, 0]) ** 2) for name, rows in devices.items() if pair_of.get(device_key(name)) is None}
+        largest = max(bounds, key=bounds.get)
+        raise MeasureError(
+            f"devices without a sign could move the corner by {moved:.2f} dB, more than {SIGN_TOLERANCE_DB} dB; "
+            f"the largest is {largest}, which has no probe"
+        )
+    return flickermath.corner(frequency, psd + bounded, floor)
 
 
 def main():
     directory = run_dir()
     shift = float(os.environ.get("FLICKER_SHIFT", "0"))
-    data, window, means, amplitudes = lo_cycle(directory)
+    data, window, means, amplitudes, running = lo_cycle(directory)
     count = flickermath.instant_count(max(amplitudes), float(environment("SIGNOFF_TEMP")))
     holds = hold_values(data, window, count, shift)
 
@@ -353,68 +453,235 @@ def main():
     probe_deck = os.path.join(directory, "probe_netlist.sp")
     with open(probe_deck, "w") as handle:
         handle.write("\n".join(deck_head("netlist for the probes", held, 0)) + "\n.end\n")
-    bridges = coupling_bridges(probe_deck)
-    probes = flicker_probes(probe_deck)
+    groups = coupling_bridges(probe_deck)
+    pairs, pair_of = flicker_pairs(probe_deck)
 
-    starts = nodesets(means)
-    idd_frozen = noise_pass(directory, held, holds, bridges, starts)
-    if len(idd_frozen) != 2 * count:
-        raise MeasureError(f"{len(idd_frozen)} operating points read, {2 * count} expected")
-    require_running(min(idd_frozen))
+    text = noise_pass(directory, held, holds, groups, nodesets(means), pairs)
+    check_frozen(text, count, running)
+    scale = source_scale(text, count, groups)
 
     flicker = {}
+    signs = {}
     floors = {}
     unbridged = {}
     frequency = None
     for output in OUTPUTS:
         amplitudes_by_device = {}
+        signs[output] = []
         white_sum = 0.0
         open_sum = 0.0
         for instant in range(count):
-            frequency, devices = read_noise(directory, "flicker", output, instant)
+            frequency, devices, helpers = read_noise(directory, "flicker", output, instant)
+            signs[output].append(helper_signs(helpers, len(pairs)))
             for name, (amplitude, white) in devices.items():
                 amplitudes_by_device.setdefault(name, []).append(amplitude)
                 open_sum = open_sum + white
-            _, devices = read_noise(directory, "floor", output, instant)
-            white_sum = white_sum + sum(white for _, white in devices.values())
-        floors[output] = float(np.mean(white_sum / count))
-        band = (frequency >= 1e6) & (frequency <= 1e7)
+            floor_frequency, devices, _ = read_noise(directory, "floor", output, instant)
+            for name, (_, white) in devices.items():
+                white_sum = white_sum + (scale * white if name in SOURCE else white)
+        floor_band = (floor_frequency >= FLOOR_BAND[0]) & (floor_frequency <= FLOOR_BAND[1])
+        floors[output] = float(np.mean(white_sum[floor_band] / count))
+        band = (frequency >= FLOOR_BAND[0]) & (frequency <= FLOOR_BAND[1])
         unbridged[output] = float(np.mean(open_sum[band] / count))
         flicker[output] = {name: np.array(rows) for name, rows in amplitudes_by_device.items()}
 
-    index_of = {name: index for index, (name, _, _) in enumerate(probes)}
-    signs = {}
-    for round_number in range(SIGN_ROUNDS):
-        psd, bounded = estimate(flicker, signs, index_of, count)
-        plan = next_signs(flicker, signs, index_of, bounded, psd, first=round_number == 0)
-        if not plan:
-            break
-        signs.update(sign_pass(directory, held, holds, probes, plan, round_number))
-    psd, bounded = estimate(flicker, signs, index_of, count)
-
+    psd, bounded = estimate(flicker, signs, pair_of)
+    corners = {}
     for output in OUTPUTS:
-        corner = flickermath.corner(frequency, psd[output], floors[output])
-        report("corner_khz", corner / 1e3, 2)
+        corners[output] = bounded_corner(frequency, psd[output], bounded[output], floors[output], flicker[output], pair_of)
+        total = psd[output] + bounded[output]
+        report("corner_khz", corners[output] / 1e3, 2)
         report(f"floor_{output}_nv", 1e9 * np.sqrt(floors[output]), 2)
         report(f"floor_unbridged_{output}_nv", 1e9 * np.sqrt(unbridged[output]), 2)
-        report(f"flicker_{output}_100hz_nv", 1e9 * np.sqrt(psd[output][0]), 1)
-        report(f"unsigned_share_{output}_pct", 100 * bounded[output] / psd[output][0], 1)
+        report(f"flicker_{output}_100hz_nv", 1e9 * np.sqrt(total[0]), 1)
+        report(f"unsigned_share_{output}_pct", 100 * bounded[output][0] / total[0], 1)
+    for output in OUTPUTS:
+        report(f"corner_{output}_khz", corners[output] / 1e3, 3)
+    report("source_noise_scale", scale, 3)
+    report("instants", count, 0)
+    report("signed_pairs", len(pairs), 0)
 
     listing = []
     for output, devices in flicker.items():
         for name, rows in devices.items():
-            average = flickermath.signed_average(rows, device_signs(signs, output, index_of.get(name), count))
+            pair = pair_of.get(device_key(name))
+            chosen = np.ones(count) if pair is None else np.asarray(signs[output])[:, pair]
+            average = flickermath.signed_average(rows, chosen)
             listing.append((output, name, float(average[0] ** 2), float(np.mean(rows[:, 0]) ** 2)))
-    report("instants", count, 0)
-    report("signed_devices", len({key[:2] for key in signs}), 0)
     with open(os.path.join(directory, "flicker_devices.txt"), "w") as handle:
         handle.write("output device signed_V2_per_Hz_at_100Hz unsigned_V2_per_Hz_at_100Hz\n")
         for row in sorted(listing, key=lambda entry: -entry[2]):
             handle.write(f"{row[0]} {row[1]} {row[2]:.4e} {row[3]:.4e}\n")
 
 
+def figures(folder):
+    """Figures that one run of the bench printed, from its command.log: name to list of values."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for name, value in re.findall(r"^(\w+) = " + NUMBER + "$", handle.read(), re.MULTILINE):
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def one_figure(found, name, folder):
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise MeasureError(f"{folder}: {name} printed {len(values)} times, once expected")
+    return values[0]
+
+
+def compare_shift(plain, shifted, most_db=0.5):
+    """Both runs' corners, and MeasureError unless each path's agree within `most_db`."""
+    apart = []
+    for output in OUTPUTS:
+        name = f"corner_{output}_khz"
+        first = one_figure(figures(plain), name, plain)
+        second = one_figure(figures(shifted), name, shifted)
+        moved = flickermath.corner_db(second, first)
+        print(f"{output} corner {first:.3f} kHz, with the half-step shift {second:.3f} kHz, {moved:+.2f} dB")
+        if not abs(moved) < most_db:
+            apart.append(output)
+    if apart:
+        raise MeasureError(f"the half-step shift moves the {' and '.join(apart)} corner by {most_db} dB or more")
+
+
+def sample_runs(out, corner, samples):
+    """(seed, figures or the reason for none) of each sample of a signoff sim run folder."""
+    runs = []
+    for seed in range(1, samples + 1):
+        folder = os.path.join(out, "spec", "flicker", f"{corner}_sample_{seed}")
+        try:
+            found = figures(folder)
+            runs.append((seed, {output: one_figure(found, f"corner_{output}_khz", folder) for output in OUTPUTS}))
+        except MeasureError as error:
+            runs.append((seed, last_line(os.path.join(folder, "command.log")) or str(error)))
+    return runs
+
+
+def plain_run(out, corner):
+    """Both corners of the run without mismatch beside the samples, or the reason for none."""
+    folder = os.path.join(out, "spec", "flicker", corner)
+    try:
+        found = figures(folder)
+        return {output: one_figure(found, f"corner_{output}_khz", folder) for output in OUTPUTS}
+    except MeasureError as error:
+        return last_line(os.path.join(folder, "command.log")) or str(error)
+
+
+def last_line(path):
+    if not os.path.isfile(path):
+        return ""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    return lines[-1] if lines else ""
+
+
+def netlist_kind(out):
+    """Schematic or extracted, as the run's values.csv says."""
+    path = os.path.join(out, "spec", "values.csv")
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        kinds = {line.rstrip("\n").split(",")[-1] for line in list(handle)[1:] if line.strip()}
+    return kinds.pop() if len(kinds) == 1 else None
+
+
+def seeds_summary(samples, runs_by_corner, plain, kinds, commands, day):
+    """The results file of the mismatch seeds, as reStructuredText.
+
+    runs_by_corner holds each corner's (seed, corners or the reason for none),
+    and plain each corner's run without mismatch in the same form.
+    """
+    limits = (("limit", 100.0), ("stretch", 30.0))
+    netlist = " and ".join(sorted({kind or "not known (no values were written)" for kind in kinds}))
+    lines = ["Flicker corner over mismatch seeds", "=" * 34, ""]
+    lines += [
+        f"Made by ``make flicker-seeds`` on {day}, from the {netlist} netlist, with the kit's",
+        f"mismatch drawn in {samples} seeds at each corner. The commands were",
+        "",
+    ]
+    lines += [f"    {command}" for command in commands]
+    lines += [
+        "",
+        "Each figure is the frozen-phase estimate of the baseband flicker corner.",
+        "The mean plus three standard deviations is held to the specification's",
+        "100 kHz and to the stretch goal of 30 kHz.",
+        "",
+    ]
+    failures = []
+    summary = []
+    for corner, runs in runs_by_corner.items():
+        lines += [corner, "-" * len(corner), "", ".. list-table::", "   :header-rows: 1", "", "   * - Seed", "     - I corner (kHz)", "     - Q corner (kHz)"]
+        for seed, result in runs:
+            if isinstance(result, dict):
+                lines += [f"   * - {seed}", f"     - {result['i']:.3f}", f"     - {result['q']:.3f}"]
+            else:
+                lines += [f"   * - {seed}", "     - no value", "     - no value"]
+                failures.append(f"{corner} seed {seed}: {result}")
+        lines.append("")
+        without = plain.get(corner)
+        if isinstance(without, dict):
+            lines += [f"Without mismatch the same run gave {without['i']:.3f} kHz for I and {without['q']:.3f} kHz for Q.", ""]
+        else:
+            failures.append(f"{corner} without mismatch: {without}")
+        for output in OUTPUTS:
+            values = [result[output] for _, result in runs if isinstance(result, dict)]
+            if len(values) < 2:
+                summary.append((corner, output, None))
+                continue
+            summary.append((corner, output, flickermath.spread(values)))
+    lines += ["Spread", "------", "", ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - Corner", "     - Path", "     - Seeds", "     - Mean (kHz)", "     - Sigma (kHz)", "     - Mean + 3 sigma (kHz)"]
+    lines += [f"     - {name.capitalize()} {bar:g} kHz" for name, bar in limits]
+    for corner, output, spread in summary:
+        count = sum(isinstance(result, dict) for _, result in runs_by_corner[corner])
+        lines += [f"   * - {corner}", f"     - {output.upper()}", f"     - {count}"]
+        if spread is None:
+            lines += ["     - no value"] * (3 + len(limits))
+            continue
+        mean, sigma, high = spread
+        lines += [f"     - {mean:.2f}", f"     - {sigma:.2f}", f"     - {high:.2f}"]
+        lines += [f"     - {'met' if high <= bar else 'missed'}" for _, bar in limits]
+    lines.append("")
+    if failures:
+        lines += ["Failed runs", "-----------", ""] + [f"- {failure}" for failure in failures] + [""]
+    else:
+        lines += ["Every seed gave both corners.", ""]
+    return "\n".join(lines), failures
+
+
+def write_seeds(path, samples, command, folders):
+    """Summarise the sample runs of `command` at each CORNER=FOLDER into `path`."""
+    runs_by_corner = {}
+    plain = {}
+    kinds = []
+    commands = []
+    for corner_and_out in folders:
+        corner, _, out = corner_and_out.partition("=")
+        runs_by_corner[corner] = sample_runs(out, corner, samples)
+        plain[corner] = plain_run(out, corner)
+        kinds.append(netlist_kind(out))
+        commands.append(f"{command} --corner {corner} --out {out}")
+    text, failures = seeds_summary(samples, runs_by_corner, plain, kinds, commands, datetime.date.today().isoformat())
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(text)
+    if failures:
+        raise MeasureError(f"{len(failures)} runs gave no corner; they are listed in {path}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["shift"] and len(sys.argv) == 4:
+            compare_shift(sys.argv[2], sys.argv[3])
+        elif sys.argv[1:2] == ["seeds"] and len(sys.argv) >= 6:
+            write_seeds(sys.argv[2], int(sys.argv[3]), sys.argv[4], sys.argv[5:])
+        elif len(sys.argv) == 1:
+            main()
+        else:
+            raise MeasureError("usage: meas.flicker [shift PLAIN SHIFTED | seeds FILE SAMPLES COMMAND CORNER=FOLDER ...]")
     except MeasureError as error:
         sys.exit(f"flicker: {error}")
