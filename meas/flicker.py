@@ -34,6 +34,10 @@ FROZEN_TOLERANCE = 0.05
 SIGN_TOLERANCE_DB = 0.1
 # instants at which the RF divider is measured
 DIVIDER_INSTANTS = 8
+# Above this temperature the Newton iteration from the nodesets failed at
+# every frozen point (VBIC self-heating), so those decks go straight to gmin
+# stepping, in steps of 3, which finds the same points four times faster.
+HOT_C = 50
 HELPER = "sgn"
 # bench parts that belong to the next stage or to the sign helpers, not to the mixer
 EXCLUDED = ("rvga", "r" + HELPER)
@@ -294,10 +298,11 @@ def divider(variant, instant, groups):
     return lines + ["destroy all"]
 
 
-def noise_pass(directory, held, holds, groups, starts, pairs):
+def noise_pass(directory, held, holds, groups, starts, pairs, temp_c):
     """One deck: at each instant, the open RF coupling for the flicker and the
     bridged coupling for the white floor, each with its operating point."""
     lines = deck_head("flicker: frozen-phase noise", held, 0) + starts
+    lines += [".option gminfactor=3" + " noopiter" * (temp_c > HOT_C)]
     bridges = [(pin, gate) for _, *gates in groups for pin, gate in zip(RF_PINS, gates)]
     lines += [f"cbridge{index} {pin} {gate} 1e-18" for index, (pin, gate) in enumerate(bridges)]
     lines += sign_helpers(pairs)
@@ -446,7 +451,8 @@ def main():
     directory = run_dir()
     shift = float(os.environ.get("FLICKER_SHIFT", "0"))
     data, window, means, amplitudes, running = lo_cycle(directory)
-    count = flickermath.instant_count(max(amplitudes), float(environment("SIGNOFF_TEMP")))
+    temp_c = float(environment("SIGNOFF_TEMP"))
+    count = flickermath.instant_count(max(amplitudes), temp_c)
     holds = hold_values(data, window, count, shift)
 
     held = held_top(directory)
@@ -456,7 +462,7 @@ def main():
     groups = coupling_bridges(probe_deck)
     pairs, pair_of = flicker_pairs(probe_deck)
 
-    text = noise_pass(directory, held, holds, groups, nodesets(means), pairs)
+    text = noise_pass(directory, held, holds, groups, nodesets(means), pairs, temp_c)
     check_frozen(text, count, running)
     scale = source_scale(text, count, groups)
 
