@@ -23,8 +23,8 @@ sim: $(VENV)/installed
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The flicker estimate at typical with its frozen instants as they are and moved
-# by half a step. It fails unless both corners of each path agree within 0.5 dB.
-# The comparison reads each run's figures, so a run that failed fails it too.
+# by half a step. It fails unless the two corners of each path agree within
+# 0.5 dB. The comparison reads each run's figures, so a failed run fails it too.
 flicker-shift: $(VENV)/installed
 	-signoff sim $(CONFIG) flicker --corner typical --samples 0 --out build/flicker_plain
 	-FLICKER_SHIFT=0.5 signoff sim $(CONFIG) flicker --corner typical --samples 0 --out build/flicker_shift

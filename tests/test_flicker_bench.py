@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import subprocess
 import struct
 
 import numpy as np
@@ -346,3 +347,18 @@ def test_failed_seed_is_listed_and_fails(tmp_path):
     assert "- slow_hot without mismatch: flicker: ngspice exited with 1" in text
     assert f"signoff sim signoff/iqmixer.toml flicker --samples 4 --corner slow_hot --out {out}" in text
     assert "     - I\n     - 2\n     - 25.00" in text
+
+
+def test_shift_target_runs_both_estimates_and_compares_them():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    result = subprocess.run(["make", "-n", "flicker-shift"], cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    runs = {}
+    for line in lines:
+        found = re.search(r"signoff sim \S+ flicker --corner typical .*--out (\S+)", line)
+        if found:
+            runs["shifted" if "FLICKER_SHIFT=0.5 " in line else "plain"] = found.group(1)
+    assert set(runs) == {"plain", "shifted"}
+    compare = f"python3 -m meas.flicker shift {runs['plain']}/spec/flicker/typical {runs['shifted']}/spec/flicker/typical"
+    assert lines[-1] == compare
