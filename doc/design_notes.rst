@@ -89,9 +89,17 @@ False operating point in a frozen-LO run
 ----------------------------------------
 
 A frozen-LO variant of the transconductor bench settled with vgb at -443 V
-and the pair off, and ngspice reported nothing. The flicker bench therefore
-reads the supply current at every frozen operating point and refuses to go on
-unless the mixer is running.
+and the pair off, and ngspice reported nothing. The flicker bench at first
+held each frozen operating point only to the 1.0 mA floor of the running
+gate, which a point with one path or the reference dead could still pass. It
+now holds each one to the running circuit's supply current from the
+transient, and to each path's load drop, both within 5 percent. At typical
+the 64 frozen points drew 2.234 to 2.235 mA against 2.236 mA running, and in
+five mismatch seeds at slow_hot the frozen points stayed within 0.6 percent
+of each seed's running current. The noise runs of an instant find the
+operating point of the op run before them bit for bit, which was checked
+once at typical by printing a quad device's collector current and a pair
+device's drain current after every analysis.
 
 Measurement of tones
 --------------------
@@ -104,14 +112,84 @@ windows of whole periods instead.
 Transfer signs for the flicker estimate
 ---------------------------------------
 
-ngspice 45 crashes (segmentation fault) in a .tf analysis when the deck holds
-a .nodeset, and its .sens analysis stops on the VBIC bipolars. The sign runs
-of the flicker bench therefore carry no .nodeset, and the bench reads the
-supply current at every frozen operating point to show that the reference
-came up. Each .tf costs an operating point, about 0.23 s, so signs are taken
-only for the devices that carry 99 percent of the unsigned flicker (at
-typical, the four transconductor pair devices). The rest keep a plus sign,
-which bounds their share from above, and the bench prints that share.
+The first flicker bench took each device's sign from a .tf run, and each .tf
+costs an operating point. At typical its second round of signs alone held
+1024 of them, and the bench took 219 s of CPU, with about 20 minutes of wall
+time at slow_hot. ngspice 45 also crashes in .tf when the deck holds a
+.nodeset, and its .sens analysis stops on the VBIC bipolars, so those runs
+had no nodesets.
+
+The signs now come from the noise runs themselves. For each pair of nets
+across a flicker source the deck holds two helpers, each a 1 ohm resistor
+shorted by a 0 V source, whose noise current is copied across the pair and,
+with a plus or a minus sign, across both outputs. The difference of the two
+helpers' output powers is four times the product of the pair's transfer and
+the outputs' own, so its sign is the sign of the pair's transfer. The
+helpers carry no DC and load no node. Once their output sense was set to
+match the .tf's, they agreed with the earlier .tf runs on all 320 transfers
+compared (16 instants at typical). Every pair is signed without an operating
+point of its own, so a device keeps a plus sign only where it has no probe.
+Such devices bound their share from above, and the bench stops if together
+they could move the corner by more than 0.1 dB.
+
+Held LO negated
+---------------
+
+The DC source in series with each quad base was written vhold_X X X_held dc
+h, which puts the core's base at the LO net minus h, while h was the LO's
+offset from its mean. Over evenly spaced instants the negated LO is the same
+set of instants half a cycle on, so the corner did not move and no test saw
+it. The source now has its positive end on the core's side, and a test runs
+the deck lines and the values together in ngspice and finds each base at the
+LO of its instant.
+
+Noise sources of unknown kind
+-----------------------------
+
+A noise source was counted as flicker when its name held 1overf, flicker or
+1/f, and as white otherwise, so a flicker source of any other name would have
+lowered the corner. Each source is now classed from lists of the names that
+ngspice prints for PSP 103, VBIC, r3_cmc and the plain resistor. Any other
+name stops the bench, and so does a device that lists no sources or whose
+sources do not add up to its total. VBIC's total differs from the sum of its
+sources by a few parts per million, so the sum is held to 0.1 percent.
+
+White floor and the RF divider
+------------------------------
+
+The white floor sums only the white sources of each device, in runs whose RF
+coupling capacitors are bridged with 1 F, while the flicker runs stay open.
+The bridged runs see the RF source through its 100 ohm per side alone. At
+2.44 GHz the LNA's 150 fF and the pins' capacitance divide it down, so the
+floor counted the source's noise 2.3 times and the corner read about 12
+percent low. The bench now measures the power gain from the source to each
+transconductor's differential gate with AC runs at 8 of the instants, at the
+LO with the coupling open and at the floor's frequencies with it bridged, and
+scales the source resistors' share of the floor by the ratio. At typical the
+ratio is 0.437 (0.420 against 0.961), the floor at each output fell from
+21.44 to 20.24 nV/rtHz, and the corner rose from 0.48 to 0.54 kHz (flicker
+bench, schematic). The ratio is taken at the LO alone. The sidebands of the
+LO's third harmonic see a smaller divider still, so the floor can still be a
+little high. By our estimate from the third harmonic's share in a
+hard-switched quad that is under 1 percent of the floor at typical, and it
+is not corrected.
+
+Cost of the flicker bench
+-------------------------
+
+Apart from its signs, the bench settled its transient for 50 ns, though the
+LO at the bases is steady within 5 ns and the supply current within 0.1
+percent after 10 ns. It now settles for 10 ns. The noise runs write binary
+raw files, and the floor runs use the operating points of the flicker runs,
+since the bridges carry no DC. At slow_hot the Newton iteration from the
+nodesets failed at every frozen point, and ngspice fell back on dynamic gmin
+stepping, about 310 iterations a point. Gmin steps of 3 instead of 10, taken
+straight away in the decks above 50 C, found the same points in about 140
+iterations. At typical and in the cold corners the Newton iteration mostly
+converges, so those decks keep it and take only the smaller gmin steps. The
+bench now takes 45 to 53 s of CPU at typical against 219 s before, and 76 s
+at slow_hot against 275 s with the new signs and the old stepping (each from
+/usr/bin/time around signoff sim of the flicker bench, schematic).
 
 Simulator notes inside result lines
 -----------------------------------

@@ -54,12 +54,12 @@ reading of the plan and are named S1 onwards.
      - 16 uniform instants undersample the zero-crossing window, so the flicker corner could move by several dB.
      - serious
      - At least 64 instants, doubled until a half-step shift moves the phase average of a bipolar pair's tanh transfer, at the measured LO amplitude and the corner's temperature, by under 0.25 dB (0.5 dB of corner).
-     - test_phase_average_matches_closed_form, test_half_step_shift_moves_the_corner_under_half_a_db, test_instant_count_grows_with_the_lo, and make flicker-shift, which at typical on the schematic read 0.48 kHz both ways (flicker at 100 Hz 47.0 against 46.8 nV/rtHz)
+     - test_phase_average_matches_closed_form, test_half_step_shift_moves_the_corner_under_half_a_db, test_instant_count_grows_with_the_lo, and make flicker-shift, which runs the estimate with and without the half-step shift and fails unless the corners agree within 0.5 dB. At typical on the schematic it read 0.537 and 0.539 kHz for I (+0.02 dB) and 0.538 kHz both ways for Q.
    * - R9
      - A dead circuit would meet the supply, offset and flicker limits.
      - minor
-     - These measurements print nothing unless the supply current and the LO at the quads show a running circuit. The flicker bench also checks the supply current at every frozen operating point.
-     - test_dead_mixer_prints_no_offset, test_dead_mixer_prints_no_supply_current
+     - These measurements print nothing unless the supply current and the LO at the quads show a running circuit. The flicker bench also holds every frozen operating point to the running circuit's supply current and to each path's load drop, within 5 percent.
+     - test_dead_mixer_prints_no_offset, test_dead_mixer_prints_no_supply_current, test_frozen_point_with_a_dead_part_fails
    * - R10
      - Polyphase poles at 2.2 and 2.7 GHz did not bracket the band at the RC corners.
      - minor
@@ -68,10 +68,10 @@ reading of the plan and are named S1 onwards.
    * - R11
      - The tanh loss at 85 C was underestimated and the flicker sources were ranked wrongly.
      - minor
-     - The budget carries 0.45 dB, and base-current flicker at an LO node cancels in the quad.
+     - The budget carries 0.45 dB. Base-current flicker that enters at an LO node is common to both pairs of a quad and cancels, but each switch's own base-current flicker reaches its collector while the switch conducts. At typical that is a third of the output flicker at 100 Hz (33 percent with every sign taken, 34 percent in the first bench), and the loads make the rest.
      - flicker bench's per-device listing (flicker_devices.txt in the run folder)
    * - S1
-     - In a frozen-phase .noise run the RF coupling capacitors are open at baseband, so the gate-bias resistors' thermal noise reaches the output through the full G_m R_L. In the running mixer that noise is chopped to the LO and shunted by the source near 2.4 GHz. Read without a fix, the white floor at typical is 80.7 nV/rtHz against 21.4 nV/rtHz with it (flicker bench, typical, schematic), 11.5 dB too high, which would print the corner about 14 times too low.
+     - In a frozen-phase .noise run the RF coupling capacitors are open at baseband, so the gate-bias resistors' thermal noise reaches the output through the full G_m R_L. In the running mixer that noise is chopped to the LO and shunted by the source near 2.4 GHz. Read without a fix, the white floor at typical is 80.7 nV/rtHz against 20.2 nV/rtHz with it (flicker bench, typical, schematic), 12.0 dB too high, which would print the corner about 16 times too low.
      - serious
-     - The floor's .noise runs bridge each RF coupling capacitor with 1 F, so the gates see the source impedance as at 2.4 GHz, and sum only the white part of each device. The flicker runs stay unbridged. The bench prints both floors.
-     - flicker bench (floor_i_nv beside floor_unbridged_i_nv), test_split_devices_sorts_flicker_from_white
+     - The floor's .noise runs bridge each RF coupling capacitor with 1 F, so the gates see the source resistance as at 2.4 GHz, and sum only the white sources of each device. The flicker runs stay unbridged. The bridged runs leave out the divider that the LNA's 150 fF and the pins' capacitance make at 2.44 GHz, which counted the source's noise 2.3 times and read the corner 12 percent low, so the bench scales the source resistors' share of the floor by that divider, measured with AC runs at the LO (0.437 at typical). The bench prints both floors and the scale.
+     - flicker bench (floor_i_nv beside floor_unbridged_i_nv, source_noise_scale), test_split_devices_sorts_flicker_from_white, test_source_scale_averages_the_divider

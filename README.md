@@ -85,8 +85,11 @@ Both commands create `build/venv` and install the Python packages of
 `requirements.txt` into it first. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, python3-venv) and then runs `make test`.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
-`make flicker-shift` repeats the flicker estimate at typical with its frozen
-instants moved by half a step, which checks that 64 instants are enough.
+`make flicker-shift` runs the flicker estimate at typical with its frozen
+instants as they are and moved by half a step, and fails unless the corners
+agree within 0.5 dB. `make flicker-seeds` runs the flicker bench over 20
+mismatch seeds at typical and at slow_hot and writes the results to
+`doc/flicker_seeds.rst`.
 
 ## Ports
 
@@ -115,21 +118,34 @@ measurements print nothing unless the supply current and the LO at the quads
 show a running circuit.
 
 ngspice has no periodic noise analysis, so the flicker corner is an estimate.
-The flicker bench runs one transient of the whole mixer and reads the LO at
-both quads over a steady cycle. It then freezes the LO at 64 instants (more
-where a half-step shift of the instants would move the corner by 0.5 dB or
-more). At each instant the LO source is idled and DC sources in series with
-the quad bases hold the LO voltage of that instant, so the polyphase filter
-keeps its baseband resistance and noise. .noise gives each device's output
-density, and .tf from a zero-valued current source across each large flicker
-source gives the sign of its transfer. A device's flicker is averaged over the
+The flicker bench runs a transient of the whole mixer, 10 ns of settling and
+two LO cycles, and reads the LO at both quads over the second cycle. It then
+freezes the LO at 64 instants (more where a half-step shift of the instants
+would move the corner by 0.5 dB or more). At each instant the LO source is
+idled and DC sources in series with the quad bases hold the LO voltage of that
+instant, so the polyphase filter keeps its baseband resistance and noise.
+Every frozen operating point must draw the running circuit's supply current
+and show each path's load drop within 5 percent, or the bench stops. .noise
+gives each device's output density. The sign of each device's transfer comes
+from the same .noise runs, through two helper noise sources for each pair of
+nets across a flicker source, which inject one noise current across the pair
+and into or out of the outputs. A device's flicker is averaged over the
 instants with its sign before squaring, because the quad carries it with a
-sign that follows the LO. The white floor is the average over the instants of
-the white part of each device, from a second set of runs in which the RF
+sign that follows the LO. A device without a probe keeps a plus sign, which
+bounds it from above, and the bench stops if such devices could move the
+corner by more than 0.1 dB. The white floor is the average over the instants
+of the white sources alone, from a second set of runs in which the RF
 coupling capacitors are bridged with 1 F. Without the bridge the gate-bias
 resistors' baseband noise, which the running mixer chops away, would raise
-the floor by about 11 dB. Devices whose signs are not taken keep a plus sign,
-which bounds them from above, and the bench prints their share.
+the floor by about 12 dB. The bridged runs would count the RF source's noise
+2.3 times, because at 2.44 GHz the LNA's 150 fF and the pins' capacitance
+divide it down, so the bench scales the source's share of the floor by that
+divider, measured with AC runs at the LO (0.437 at typical on the schematic).
+A noise source whose name is not on the bench's lists of the kit's flicker
+and white sources stops it.
+The bench prints corner_khz for each path for the flicker rows, and
+corner_i_khz and corner_q_khz once each, which the mismatch rows hold at
+slow_hot over 5 seeds.
 
 User CPU time of one run of each bench at the typical corner, one ngspice
 thread each, measured with `/usr/bin/time` around `signoff sim` on this
@@ -144,15 +160,15 @@ thread each, measured with `/usr/bin/time` around `signoff sim` on this
 | supply | 75 ns running and 75 ns with en low | 81 s |
 | startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 47 s |
 | compression | 100 ns at each of -40, -20, -16, -12 and -8 dBm | 300 s |
-| flicker | one LO cycle, then .noise and .tf at 64 frozen LO phases | 294 s (about 8.5 min a corner at the other four) |
+| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 45 to 53 s (76 s at slow_hot, about 68 s a mismatch seed there) |
 | ptat_ref | block bench: ramps, enable and load steps | 11 s |
 | lo_ppf | block bench: the filter into both quads | 15 s |
 | rf_gm | block bench: both transconductors into the quads | 30 s |
 
 Each offset seed needs the 50 ns of settling that the specification allows
-before its window of ten LO periods. The flicker bench is the longest single
-run, with 34 minutes of CPU for the four corners other than typical, run side
-by side, or about 8.5 minutes a corner.
+before its window of ten LO periods. The flicker bench took 219 s at typical
+and 20 minutes of wall time at slow_hot before its signs came from its noise
+runs.
 
 ## Layout of the project
 
