@@ -11,13 +11,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MUTANTS = os.path.join(ROOT, "tests", "mutants")
 CATCHERS = {
     "en_idle": ["tests/test_startup.py"],
+    "frozen_points_unchecked": ["tests/test_flicker_bench.py::test_frozen_point_with_a_dead_part_fails"],
     "gate_floor": ["tests/test_running.py"],
     "gate_no_loads": ["tests/test_benches.py", "-k", "dead"],
+    "held_lo_negated": ["tests/test_flicker_bench.py::test_held_bases_sit_at_the_lo_of_their_instant"],
     "plot_fixed_title": ["tests/test_plot.py"],
     "report_nan": ["tests/test_waveform.py"],
     "settle_nan": ["tests/test_settle.py"],
+    "shift_compares_nothing": ["tests/test_flicker_bench.py::test_shift_target_runs_both_estimates_and_compares_them"],
     "swap_outputs": ["tests/test_benches.py", "-k", "function or rejection or band or negated"],
     "table_nan": ["tests/test_waveform.py"],
+    "unknown_source_white": ["tests/test_flickermath.py::test_source_of_unknown_kind_fails"],
     "worst_min": ["tests/test_stress.py"],
     "worst_skips_nan": ["tests/test_stress.py"],
 }
@@ -37,6 +41,7 @@ def test_mutant_is_caught(tmp_path, mutant):
     skip = shutil.ignore_patterns("__pycache__", "mutants", "faults")
     shutil.copytree(os.path.join(ROOT, "meas"), copy / "meas", ignore=skip)
     shutil.copytree(os.path.join(ROOT, "tests"), copy / "tests", ignore=skip)
+    shutil.copy(os.path.join(ROOT, "Makefile"), copy / "Makefile")
     with open(path) as handle:
         applied = subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch"], cwd=copy, stdin=handle, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
