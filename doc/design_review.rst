@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the requirements before any design work. Each
 finding below names the case that failed, how serious it is, what was done,
 and the test or bench run that covers it. The last rows come from a second
-reading of the plan and are named S1 onwards.
+reading of the plan and are named S1 onwards. A later section holds the review
+of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,13 @@ reading of the plan and are named S1 onwards.
    * - R2
      - The load drop is PTAT, while a fixed vb_lo would let +6 dBm of LO forward-bias base-collector by 0.35 to 0.44 V at 85 C.
      - serious
-     - vb_lo comes from 14 segments of the load resistor carrying mirrored PTAT current, so it sits the load drop plus about 0.1 V below vdd.
+     - vb_lo follows the sensed common mode of the collectors, 0.1 V below it, and that offset is PTAT because the level shift's PTAT current flows through the rppd sense resistors. The first cut's replica of 14 load segments failed in transients (T1, T2).
      - conversion bench (vbc_peak_v, lo_delta_db) at every corner, ptat_ref block bench (vb_lo_margin_v)
    * - R3
      - The VCE figure covered only the quads, while a reference bipolar under a PMOS diode or a quad with en low could see about vdd.
      - serious
-     - The reference's bipolars are diode-connected with their emitters on vss. The measurement flattens the simulated netlist, counts every npn13G2 and refuses a run where any device's nets were not saved.
-     - conversion bench, running at 0 and +6 dBm and with en low, at every corner (npn_count, vce_peak_v)
+     - The reference's bipolars are diode-connected with their emitters on vss. The measurement flattens the simulated netlist, counts every npn13G2 and refuses a run where any device's nets were not saved. Rows of the project's own hold the count (81 with the drawn core's 40 dummies) in the conversion and startup benches.
+     - conversion bench, running at 0 and +6 dBm, with strong RF and with en low, at every corner (npn_count, vce_peak_v), startup bench (vce_startup)
    * - R4
      - Gain had no stated reference, and the input network could cost over 2 dB.
      - serious
@@ -48,7 +49,7 @@ reading of the plan and are named S1 onwards.
    * - R7
      - CPU was undercounted three to four times.
      - serious
-     - Start-up runs without the LO, compression uses 50 ns windows, and each bench's CPU time at typical is measured.
+     - Start-up runs without the LO, compression uses four levels with 50 ns windows from 20 ns, and each bench's CPU time at typical is measured.
      - CPU table in the README
    * - R8
      - 16 uniform instants undersample the zero-crossing window, so the flicker corner could move by several dB.
@@ -58,8 +59,8 @@ reading of the plan and are named S1 onwards.
    * - R9
      - A dead circuit would meet the supply, offset and flicker limits.
      - minor
-     - These measurements print nothing unless the supply current and the LO at the quads show a running circuit. The flicker bench also holds every frozen operating point to the running circuit's supply current and to each path's load drop, within 5 percent.
-     - test_dead_mixer_prints_no_offset, test_dead_mixer_prints_no_supply_current, test_frozen_point_with_a_dead_part_fails
+     - These measurements print nothing unless the supply current, each path's load drop and the LO at both quads show a circuit running in every path. The flicker bench also holds every frozen operating point to the running circuit's supply current and to each path's load drop, within 5 percent.
+     - test_dead_mixer_or_path_prints_no_offset, test_dead_mixer_prints_no_supply_current, test_dead_path_prints_nothing, test_frozen_point_with_a_dead_part_fails
    * - R10
      - Polyphase poles at 2.2 and 2.7 GHz did not bracket the band at the RC corners.
      - minor
@@ -75,3 +76,66 @@ reading of the plan and are named S1 onwards.
      - serious
      - The floor's .noise runs bridge each RF coupling capacitor with 1 F, so the gates see the source resistance as at 2.4 GHz, and sum only the white sources of each device. The flicker runs stay unbridged. The bridged runs leave out the divider that the LNA's 150 fF and the pins' capacitance make at 2.44 GHz, which counted the source's noise 2.3 times and read the corner 12 percent low, so the bench scales the source resistors' share of the floor by that divider, measured with AC runs at the LO (0.437 at typical). The bench prints both floors and the scale.
      - flicker bench (floor_i_nv beside floor_unbridged_i_nv, source_noise_scale), test_split_devices_sorts_flicker_from_white, test_source_scale_averages_the_divider
+
+Review of the first circuit
+---------------------------
+
+The first circuit (every block as transistors, schematic) was reviewed by
+simulation at typical and at the crossings, and the plan for the drawn core
+was read once more for faults between the parts. Figures without a named run
+are from the review's own probe runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Power-up and enable transients put 2.37 to 2.62 V collector-emitter across the quads after a 100 ns supply ramp (fast_cold worst), 1.58 V on a 10 us ramp and 1.51 V on the en rising edge, against a steady-state figure of 0.95 V. vb_lo lagged vdd by about 250 ns behind 8 pF of LO coupling, and the startup bench saved only the supply current.
+     - serious
+     - The bases follow the sensed collector common mode (T2). A hold node, zero on its 1 pF until two mirror units charge it once the loop runs, turns on W/L=100 pull-ups on the LO feed nodes while en is low and through a supply ramp. The startup bench prints vce_peak_v over every npn13G2 for each ramp and en edge.
+     - row vce_startup at every corner (startup bench), and the planted fault hold_cap_to_vdd, which the row must catch
+   * - T2
+     - Sequencing alone could not fix T1. With vb_lo set 0.84 V below vdd by a replica, the quads see 0.84 V - I R_L + V_BE, 1.45 to 1.55 V, whenever the collectors carry little current, as they do after every en edge.
+     - serious
+     - vb_lo is the collectors' common mode, sensed by four 100 kohm resistors from the outputs, less the 0.1 V that the level shift's 4 uA drops across them, copied by the follower. It follows the collectors in every state.
+     - row vce_startup (en edges) and row vce (en low) at every corner
+   * - T3
+     - The flicker corner was printed without mismatch. Two kit mismatch seeds read 3.39 and 2.88 kHz at typical against 0.48 kHz, and 9.17 and 36.62 kHz at slow_hot against 1.18 kHz. The reference's common-mode 1/f noise, about 18 uV/rtHz on each output at 100 Hz, turns differential in proportion to the offset.
+     - serious
+     - The reference is quieter: 20 kohm in the source of every mirror PMOS, the core's NMOS pair at 20u/4u, a 1:24 core for 83 mV of delta-VBE, and a tail resistor in place of the MOS sink and its diode. With the LO idle, one output's 1/f noise at 100 Hz fell from 17.8 to 4.16 uV/rtHz at typical and from 20.1 to 4.57 uV/rtHz at slow_hot (.noise of the whole mixer, schematic). The corner is quoted with mismatch.
+     - rows flicker_mismatch_i and flicker_mismatch_q (5 seeds at slow_hot, 3 sigma) and their stretch rows, make flicker-seeds (20 seeds at typical and slow_hot, doc/flicker_seeds.rst)
+   * - T4
+     - CI grew past its 30 minute aim. The landed run took 220 CPU-minutes (flicker 71, compression 43), and the drawn core, the mismatch flicker rows, the strong-signal state and the faults would add 70 to 100 more.
+     - serious
+     - The flicker bench takes its transfer signs from helper sources in its own .noise runs instead of one .tf per device and instant. Compression runs four levels with 50 ns windows from 20 ns. The drawn core's own bench is a 55 ns deck, and the layout fault is aimed at LVS.
+     - CI wall and CPU time, and the CPU table in the README
+   * - T5
+     - Interleaving the I and Q quads in one centroid would run their LO wires side by side. At 2.44 GHz each 10 fF from an I LO node to a Q LO node moves the I/Q phase by about 1.9 degrees, against 2.1 degrees of margin.
+     - serious
+     - Each quad is its own common-centroid array, the two sit side by side with a vss shield in Metal1 to Metal4 between them, and Magic extracts no capacitance between any I and any Q net.
+     - quadrature bench on the extracted core at every corner
+   * - T6
+     - The transconductor pair kept only 68 mV above its saturation voltage at fast transistors, 85 C and 2.375 V (93 mV at slow_hot).
+     - minor
+     - A 120 ohm rppd tail (0.12 V at 1 mA), mirrored by the replica, replaces the MOS sink at 0.28 V. The rf_gm block bench reads a margin of 0.43 V at slow_hot and 0.47 V at that crossing.
+     - rf_gm block bench (vds_margin_v) at every corner and at the crossings (doc/crossings.rst)
+   * - T7
+     - The supply current follows the reference's mismatch, 2.60 mA in one seed against 2.24 mA.
+     - minor
+     - The offset bench prints the supply current of each seed.
+     - row supply_mismatch (20 seeds at typical, 3 sigma at most 3.2 mA)
+   * - T8
+     - With +6 dBm LO and -10 dBm RF at fast_hot the base-collector junctions were forward-biased by 0.66 V and the collector-emitter peak was 1.29 V, while vce_peak_v was taken only at -40 dBm RF.
+     - serious
+     - The conversion bench has a strong-signal state, +6 dBm LO with RF at -8 dBm, the compression bench's largest level, and its peaks count in vce_peak_v. The margin there is small, 1.37 to 1.39 V on the extracted core, because a collector fully steered by the RF rises by nearly the whole load drop above its common mode.
+     - row vce at every corner (conversion bench)
+   * - M1
+     - Measurements passed a broken circuit. Eight of twelve one-line changes to meas/ passed every test: NaN accepted, a worst-of pick turned into a best-of, a mixer with one path dead through the running check, an en edge that did nothing read as 0 ns, a negated held LO in the flicker bench, an unknown noise source counted as white, and a half-step target that compared nothing.
+     - serious
+     - Each was fixed at its cause. The running check asks for every path's load drop, and the flicker bench holds each frozen point to the running circuit.
+     - tests/test_mutants.py, which applies 14 deliberate bugs to copies of the measurements and requires each to fail its tests
