@@ -16,8 +16,8 @@ from .waveform import MeasureError, read_table, report, run_dir
 
 F_LO = 2.44e9
 PERIOD = 1 / F_LO
-# The LO at the quad bases is steady within 5 ns of the start, and the supply
-# current within 0.1 percent after 10 ns.
+# At typical the LO at the quad bases is steady within 5 ns of the start, and
+# the supply current within 0.1 percent after 10 ns.
 SETTLE = 10e-9
 BASES = ["loi_p", "loi_n", "loq_p", "loq_n"]
 OUTPUTS = {"i": ("i_p", "i_n"), "q": ("q_p", "q_n")}
@@ -39,8 +39,8 @@ DIVIDER_INSTANTS = 8
 # stepping, in steps of 3, which finds the same points four times faster.
 HOT_C = 50
 HELPER = "sgn"
-# bench parts that belong to the next stage or to the sign helpers, not to the mixer
-EXCLUDED = ("rvga", "r" + HELPER)
+# bench parts that belong to the next stage, not to the mixer
+EXCLUDED = ("rvga",)
 # the RF source's own resistors in the bench
 SOURCE = ("rrf_p", "rrf_n")
 NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
@@ -605,8 +605,9 @@ def seeds_summary(samples, runs_by_corner, plain, kinds, commands, day):
     netlist = " and ".join(sorted({kind or "not known (no values were written)" for kind in kinds}))
     lines = ["Flicker corner over mismatch seeds", "=" * 34, ""]
     lines += [
-        f"Made by ``make flicker-seeds`` on {day}, from the {netlist} netlist, with the kit's",
-        f"mismatch drawn in {samples} seeds at each corner. The commands were",
+        f"Made by ``make flicker-seeds`` on {day}, from the {netlist} netlist,",
+        f"with the kit's mismatch drawn in {samples} seeds at each corner. The",
+        "commands were",
         "",
     ]
     lines += [f"    {command}" for command in commands]
@@ -614,7 +615,8 @@ def seeds_summary(samples, runs_by_corner, plain, kinds, commands, day):
         "",
         "Each figure is the frozen-phase estimate of the baseband flicker corner.",
         "The mean plus three standard deviations is held to the specification's",
-        "100 kHz and to the stretch goal of 30 kHz.",
+        "100 kHz and to the stretch goal of 30 kHz. The highest seed is shown",
+        "beside it, since the spread of a corner is far from normal.",
         "",
     ]
     failures = []
@@ -638,18 +640,18 @@ def seeds_summary(samples, runs_by_corner, plain, kinds, commands, day):
             if len(values) < 2:
                 summary.append((corner, output, None))
                 continue
-            summary.append((corner, output, flickermath.spread(values)))
+            summary.append((corner, output, (*flickermath.spread(values), max(values))))
     lines += ["Spread", "------", "", ".. list-table::", "   :header-rows: 1", ""]
-    lines += ["   * - Corner", "     - Path", "     - Seeds", "     - Mean (kHz)", "     - Sigma (kHz)", "     - Mean + 3 sigma (kHz)"]
+    lines += ["   * - Corner", "     - Path", "     - Seeds", "     - Mean (kHz)", "     - Sigma (kHz)", "     - Mean + 3 sigma (kHz)", "     - Highest seed (kHz)"]
     lines += [f"     - {name.capitalize()} {bar:g} kHz" for name, bar in limits]
     for corner, output, spread in summary:
         count = sum(isinstance(result, dict) for _, result in runs_by_corner[corner])
         lines += [f"   * - {corner}", f"     - {output.upper()}", f"     - {count}"]
         if spread is None:
-            lines += ["     - no value"] * (3 + len(limits))
+            lines += ["     - no value"] * (4 + len(limits))
             continue
-        mean, sigma, high = spread
-        lines += [f"     - {mean:.2f}", f"     - {sigma:.2f}", f"     - {high:.2f}"]
+        mean, sigma, high, highest = spread
+        lines += [f"     - {mean:.2f}", f"     - {sigma:.2f}", f"     - {high:.2f}", f"     - {highest:.2f}"]
         lines += [f"     - {'met' if high <= bar else 'missed'}" for _, bar in limits]
     lines.append("")
     if failures:

@@ -323,7 +323,7 @@ def seed_runs(out, corner, corners, plain=("0.537", "0.538")):
 
 
 def test_seed_summary_gives_each_seed_and_the_spread(tmp_path):
-    out = seed_runs(tmp_path / "typical", "typical", [(10, 3), (20, 4), (30, 5)])
+    out = seed_runs(tmp_path / "typical", "typical", [(10, 5), (20, 4), (30, 3)])
     runs = {"typical": flicker.sample_runs(out, "typical", 3)}
     plain = {"typical": flicker.plain_run(out, "typical")}
     text, failures = flicker.seeds_summary(3, runs, plain, [flicker.netlist_kind(out)], ["signoff sim ..."], "2026-12-21")
@@ -332,8 +332,8 @@ def test_seed_summary_gives_each_seed_and_the_spread(tmp_path):
     assert "   * - 2\n     - 20.000\n     - 4.000" in text
     assert "Without mismatch the same run gave 0.537 kHz for I and 0.538 kHz for Q." in text
     # I: mean 20, sigma 10, 50 against 100 and 30; Q: mean 4, sigma 1, 7
-    assert "     - I\n     - 3\n     - 20.00\n     - 10.00\n     - 50.00\n     - met\n     - missed" in text
-    assert "     - Q\n     - 3\n     - 4.00\n     - 1.00\n     - 7.00\n     - met\n     - met" in text
+    assert "     - I\n     - 3\n     - 20.00\n     - 10.00\n     - 50.00\n     - 30.00\n     - met\n     - missed" in text
+    assert "     - Q\n     - 3\n     - 4.00\n     - 1.00\n     - 7.00\n     - 5.00\n     - met\n     - met" in text
 
 
 def test_failed_seed_is_listed_and_fails(tmp_path):
