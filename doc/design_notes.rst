@@ -187,9 +187,11 @@ stepping, about 310 iterations a point. Gmin steps of 3 instead of 10, taken
 straight away in the decks above 50 C, found the same points in about 140
 iterations. At typical and in the cold corners the Newton iteration mostly
 converges, so those decks keep it and take only the smaller gmin steps. The
-bench now takes 45 to 53 s of CPU at typical against 219 s before, and 76 s
-at slow_hot against 275 s with the new signs and the old stepping (each from
-/usr/bin/time around signoff sim of the flicker bench, schematic).
+bench now takes 50 s of CPU at typical against 219 s before, and 76 s at
+slow_hot against 275 s with the new signs and the old stepping (each from
+/usr/bin/time around signoff sim of the flicker bench, schematic). Its rows,
+five corners and five mismatch seeds at slow_hot, add up to about 11
+CPU-minutes a CI run, where the landed bench took 71.
 
 Simulator notes inside result lines
 -----------------------------------

@@ -160,7 +160,7 @@ thread each, measured with `/usr/bin/time` around `signoff sim` on this
 | supply | 75 ns running and 75 ns with en low | 81 s |
 | startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 47 s |
 | compression | 100 ns at each of -40, -20, -16, -12 and -8 dBm | 300 s |
-| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 45 to 53 s (76 s at slow_hot, about 68 s a mismatch seed there) |
+| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 50 s (52, 51, 76 and 113 s at slow_cold, fast_cold, slow_hot and fast_hot, about 68 s a mismatch seed at slow_hot) |
 | ptat_ref | block bench: ramps, enable and load steps | 11 s |
 | lo_ppf | block bench: the filter into both quads | 15 s |
 | rf_gm | block bench: both transconductors into the quads | 30 s |
@@ -168,7 +168,8 @@ thread each, measured with `/usr/bin/time` around `signoff sim` on this
 Each offset seed needs the 50 ns of settling that the specification allows
 before its window of ten LO periods. The flicker bench took 219 s at typical
 and 20 minutes of wall time at slow_hot before its signs came from its noise
-runs.
+runs. Its rows now cost about 11 CPU-minutes a CI run, five corners and five
+mismatch seeds at slow_hot, by the sum of the runs above.
 
 ## Layout of the project
 
