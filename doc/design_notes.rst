@@ -120,14 +120,14 @@ time at slow_hot. ngspice 45 also crashes in .tf when the deck holds a
 had no nodesets.
 
 The signs now come from the noise runs themselves. For each pair of nets
-across a flicker source the deck holds two helpers, each a 1 ohm resistor
+across a flicker source the deck holds two sign probes, each a 1 ohm resistor
 shorted by a 0 V source, whose noise current is copied across the pair and,
 with a plus or a minus sign, across both outputs. The difference of the two
-helpers' output powers is four times the product of the pair's transfer and
-the outputs' own, so its sign is the sign of the pair's transfer. The
-helpers carry no DC and load no node. Once their output sense was set to
-match the .tf's, they agreed with the earlier .tf runs on all 320 transfers
-compared (16 instants at typical). Every pair is signed without an operating
+probes' output powers is four times the product of the pair's transfer and
+the outputs' own, so its sign is the sign of the pair's transfer. The probes
+carry no DC and load no node. Once their output sense was set to match the
+.tf's, they agreed with the earlier .tf runs on all 320 transfers compared
+(16 instants at typical). Every pair is signed without an operating
 point of its own, so a device keeps a plus sign only where it has no probe.
 Such devices bound their share from above, and the bench stops if together
 they could move the corner by more than 0.1 dB.

@@ -38,7 +38,7 @@ DIVIDER_INSTANTS = 8
 # every frozen point (VBIC self-heating), so those decks go straight to gmin
 # stepping, in steps of 3, which finds the same points four times faster.
 HOT_C = 50
-HELPER = "sgn"
+SIGN_PROBE = "sgn"
 # bench parts that belong to the next stage, not to the mixer
 EXCLUDED = ("rvga",)
 # the RF source's own resistors in the bench
@@ -245,11 +245,11 @@ def flicker_pairs(deck):
     return pairs, {key: pairs.index(pair) for key, pair in across.items()}
 
 
-def sign_helpers(pairs):
-    """Two noise helpers for each pair of nets, whose output powers give the sign of the transfer.
+def sign_probes(pairs):
+    """Two sign probes for each pair of nets, noise sources whose output powers give the sign of the transfer.
 
-    Each helper is a 1 ohm resistor shorted by a 0 V source. Current-controlled
-    sources copy its noise current across the pair and, with the helper's sign,
+    Each probe is a 1 ohm resistor shorted by a 0 V source. Current-controlled
+    sources copy its noise current across the pair and, with the probe's sign,
     across both outputs, so the two powers differ by four times the cross term
     of the pair's transfer and the outputs' own. No DC flows in any of them,
     and they load no node.
@@ -257,7 +257,7 @@ def sign_helpers(pairs):
     lines = []
     for number, (first, second) in enumerate(pairs):
         for tag, ends in (("p", ("n", "p")), ("m", ("p", "n"))):
-            name = f"{HELPER}{tag}{number}"
+            name = f"{SIGN_PROBE}{tag}{number}"
             lines += [f"r{name} {name} 0 1", f"v{name} {name} 0 dc 0", f"f{name}x {first} {second} v{name} 1"]
             lines += [f"f{name}{output} {output}_{ends[0]} {output}_{ends[1]} v{name} 1" for output in OUTPUTS]
     return lines
@@ -305,7 +305,7 @@ def noise_pass(directory, held, holds, groups, starts, pairs, temp_c):
     lines += [".option gminfactor=3" + " noopiter" * (temp_c > HOT_C)]
     bridges = [(pin, gate) for _, *gates in groups for pin, gate in zip(RF_PINS, gates)]
     lines += [f"cbridge{index} {pin} {gate} 1e-18" for index, (pin, gate) in enumerate(bridges)]
-    lines += sign_helpers(pairs)
+    lines += sign_probes(pairs)
     lines += [".control", "set filetype=binary", "alter @vrf_p[acmag] = 1"]
     step = max(1, len(holds) // DIVIDER_INSTANTS)
     for variant, sweep in (("flicker", FLICKER_SWEEP), ("floor", FLOOR_SWEEP)):
@@ -375,7 +375,7 @@ def source_scale(text, count, groups):
 
 
 def read_noise(directory, variant, output, instant):
-    """Frequencies, the mixer's devices, and the output power of each sign helper at the lowest frequency."""
+    """Frequencies, the mixer's devices, and the output power of each sign probe at the lowest frequency."""
     path = os.path.join(directory, f"noise_{variant}_{output}_{instant}.raw")
     plot, vectors = read_raw(path)
     if "Spectral" not in plot:
@@ -385,23 +385,23 @@ def read_noise(directory, variant, output, instant):
     if frequency is None:
         raise MeasureError(f"{path}: no frequency")
     devices = {}
-    helpers = {}
+    probes = {}
     for name, (amplitude, white) in flickermath.split_devices(vectors).items():
-        if name.startswith("r" + HELPER):
-            helpers[name[1:]] = amplitude[0] ** 2 + white[0]
+        if name.startswith("r" + SIGN_PROBE):
+            probes[name[1:]] = amplitude[0] ** 2 + white[0]
         elif not name.startswith(EXCLUDED):
             devices[name] = (amplitude, white)
-    return frequency, devices, helpers
+    return frequency, devices, probes
 
 
-def helper_signs(helpers, count):
-    """Sign of each pair's transfer from the powers of its two helpers."""
+def probe_signs(probes, count):
+    """Sign of each pair's transfer from the powers of its two sign probes."""
     signs = []
     for number in range(count):
-        plus, minus = helpers.get(f"{HELPER}p{number}"), helpers.get(f"{HELPER}m{number}")
+        plus, minus = probes.get(f"{SIGN_PROBE}p{number}"), probes.get(f"{SIGN_PROBE}m{number}")
         if plus is None or minus is None:
-            raise MeasureError(f"the sign helpers of pair {number} are missing from the noise output")
-        signs.append(flickermath.helper_sign(plus, minus))
+            raise MeasureError(f"the sign probes of pair {number} are missing from the noise output")
+        signs.append(flickermath.probe_sign(plus, minus))
     return signs
 
 
@@ -477,8 +477,8 @@ def main():
         white_sum = 0.0
         open_sum = 0.0
         for instant in range(count):
-            frequency, devices, helpers = read_noise(directory, "flicker", output, instant)
-            signs[output].append(helper_signs(helpers, len(pairs)))
+            frequency, devices, probes = read_noise(directory, "flicker", output, instant)
+            signs[output].append(probe_signs(probes, len(pairs)))
             for name, (amplitude, white) in devices.items():
                 amplitudes_by_device.setdefault(name, []).append(amplitude)
                 open_sum = open_sum + white

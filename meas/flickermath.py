@@ -89,15 +89,15 @@ def split_devices(vectors):
     return {device: (flicker[index], by_kind["white"][index]) for index, device in enumerate(devices)}
 
 
-def helper_sign(plus, minus):
-    """Sign of a transfer from the output powers of its two sign helpers.
+def probe_sign(plus, minus):
+    """Sign of a transfer from the output powers of its two sign probes.
 
-    One helper injects the same noise current across the probed nets and into
+    One probe injects the same noise current across the probed nets and into
     the output, the other across the probed nets and out of the output, so the
     difference of their powers is four times the cross term.
     """
     if not (np.isfinite(plus) and np.isfinite(minus)) or plus < 0 or minus < 0:
-        raise MeasureError(f"sign helper powers {plus} and {minus} are not two powers")
+        raise MeasureError(f"sign probe powers {plus} and {minus} are not two powers")
     return 1.0 if plus >= minus else -1.0
 
 

@@ -176,23 +176,23 @@ def test_a_transconductor_on_one_pin_fails():
         flicker.coupling_bridges(os.path.join(CASES, "flicker_netlist_one_pin.sp"))
 
 
-def test_sign_helpers_give_the_sign_of_each_transfer(tmp_path):
+def test_sign_probes_give_the_sign_of_each_transfer(tmp_path):
     pairs = [("a", "b"), ("c", "d")]
-    shutil.copy(os.path.join(CASES, "sign_helpers.sp"), tmp_path)
-    (tmp_path / "sign_helpers.spice").write_text("\n".join(flicker.sign_helpers(pairs)) + "\n")
-    flicker.ngspice(str(tmp_path), "sign_helpers.sp", "sign_helpers.log")
-    _, vectors = read_raw(str(tmp_path / "sign_helpers_i.raw"))
-    helpers = {name[len("onoise_r") :]: values[0] ** 2 for name, values in vectors if name.startswith("onoise_r" + flicker.HELPER) and name.count("_") == 1}
-    assert flicker.helper_signs(helpers, 2) == [-1.0, 1.0]
+    shutil.copy(os.path.join(CASES, "sign_probes.sp"), tmp_path)
+    (tmp_path / "sign_probes.spice").write_text("\n".join(flicker.sign_probes(pairs)) + "\n")
+    flicker.ngspice(str(tmp_path), "sign_probes.sp", "sign_probes.log")
+    _, vectors = read_raw(str(tmp_path / "sign_probes_i.raw"))
+    probes = {name[len("onoise_r") :]: values[0] ** 2 for name, values in vectors if name.startswith("onoise_r" + flicker.SIGN_PROBE) and name.count("_") == 1}
+    assert flicker.probe_signs(probes, 2) == [-1.0, 1.0]
     # the cross term is four times the product of the two transfers
     thermal = 4 * BOLTZMANN * 300.15
-    assert helpers["sgnp0"] - helpers["sgnm0"] == pytest.approx(4 * (-8e3) * 2e3 * thermal, rel=1e-3)
-    assert helpers["sgnp1"] - helpers["sgnm1"] == pytest.approx(4 * 4e3 * 2e3 * thermal, rel=1e-3)
+    assert probes["sgnp0"] - probes["sgnm0"] == pytest.approx(4 * (-8e3) * 2e3 * thermal, rel=1e-3)
+    assert probes["sgnp1"] - probes["sgnm1"] == pytest.approx(4 * 4e3 * 2e3 * thermal, rel=1e-3)
 
 
-def test_missing_sign_helper_fails():
-    with pytest.raises(MeasureError, match="helpers of pair 1"):
-        flicker.helper_signs({"sgnp0": 2.0, "sgnm0": 1.0, "sgnp1": 1.0}, 2)
+def test_missing_sign_probe_fails():
+    with pytest.raises(MeasureError, match="probes of pair 1"):
+        flicker.probe_signs({"sgnp0": 2.0, "sgnm0": 1.0, "sgnp1": 1.0}, 2)
 
 
 def chopped_devices(count=8):

@@ -129,12 +129,12 @@ def test_every_source_of_the_kits_models_has_a_kind():
     assert kinds.count("flicker") == 5
 
 
-def test_helper_sign_follows_the_larger_power():
-    assert flickermath.helper_sign(2.0, 1.0) == 1.0
-    assert flickermath.helper_sign(1.0, 2.0) == -1.0
+def test_probe_sign_follows_the_larger_power():
+    assert flickermath.probe_sign(2.0, 1.0) == 1.0
+    assert flickermath.probe_sign(1.0, 2.0) == -1.0
     for plus, minus in ((np.nan, 1.0), (1.0, -1.0)):
         with pytest.raises(MeasureError, match="not two powers"):
-            flickermath.helper_sign(plus, minus)
+            flickermath.probe_sign(plus, minus)
 
 
 def test_corner_db_of_a_factor_of_two():

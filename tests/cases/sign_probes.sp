@@ -12,11 +12,11 @@ rqp q_p 0 1k
 rqn q_n 0 1k
 vin in 0 dc 0 ac 1
 rsource in 0 1k
-.include sign_helpers.spice
+.include sign_probes.spice
 .control
 noise v(i_p,i_n) vin dec 1 100 1k 1
 setplot previous
 set filetype=binary
-write sign_helpers_i.raw
+write sign_probes_i.raw
 .endc
 .end

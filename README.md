@@ -127,9 +127,9 @@ instant, so the polyphase filter keeps its baseband resistance and noise.
 Every frozen operating point must draw the running circuit's supply current
 and show each path's load drop within 5 percent, or the bench stops. .noise
 gives each device's output density. The sign of each device's transfer comes
-from the same .noise runs, through two helper noise sources for each pair of
-nets across a flicker source, which inject one noise current across the pair
-and into or out of the outputs. A device's flicker is averaged over the
+from the same .noise runs, through two sign probes for each pair of nets
+across a flicker source, noise sources that inject one noise current across
+the pair and into or out of the outputs. A device's flicker is averaged over the
 instants with its sign before squaring, because the quad carries it with a
 sign that follows the LO. A device without a probe keeps a plus sign, which
 bounds it from above, and the bench stops if such devices could move the
