@@ -116,8 +116,8 @@ The first flicker bench took each device's sign from a .tf run, and each .tf
 costs an operating point. At typical its second round of signs alone held
 1024 of them, and the bench took 219 s of CPU, with about 20 minutes of wall
 time at slow_hot. ngspice 45 also crashes in .tf when the deck holds a
-.nodeset, and its .sens analysis stops on the VBIC bipolars, so those runs
-had no nodesets.
+.nodeset, so those runs had none, and its .sens analysis, which would give
+every sign from one operating point, stops on the VBIC bipolars.
 
 The signs now come from the noise runs themselves. For each pair of nets
 across a flicker source the deck holds two sign probes, each a 1 ohm resistor
@@ -127,10 +127,10 @@ probes' output powers is four times the product of the pair's transfer and
 the outputs' own, so its sign is the sign of the pair's transfer. The probes
 carry no DC and load no node. Once their output sense was set to match the
 .tf's, they agreed with the earlier .tf runs on all 320 transfers compared
-(16 instants at typical). Every pair is signed without an operating
-point of its own, so a device keeps a plus sign only where it has no probe.
-Such devices bound their share from above, and the bench stops if together
-they could move the corner by more than 0.1 dB.
+(16 instants at typical). Every pair is signed without an operating point of
+its own, so a device keeps a plus sign only where it has no probe. Such
+devices bound their share from above, and the bench stops if together they
+could move the corner by more than 0.1 dB.
 
 Held LO negated
 ---------------
