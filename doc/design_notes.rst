@@ -116,21 +116,21 @@ The first flicker bench took each device's sign from a .tf run, and each .tf
 costs an operating point. At typical its second round of signs alone held
 1024 of them, and the bench took 219 s of CPU, with about 20 minutes of wall
 time at slow_hot. ngspice 45 also crashes in .tf when the deck holds a
-.nodeset, and its .sens analysis stops on the VBIC bipolars, so those runs
-had no nodesets.
+.nodeset, so those runs had none, and its .sens analysis, which would give
+every sign from one operating point, stops on the VBIC bipolars.
 
 The signs now come from the noise runs themselves. For each pair of nets
-across a flicker source the deck holds two helpers, each a 1 ohm resistor
+across a flicker source the deck holds two sign probes, each a 1 ohm resistor
 shorted by a 0 V source, whose noise current is copied across the pair and,
 with a plus or a minus sign, across both outputs. The difference of the two
-helpers' output powers is four times the product of the pair's transfer and
-the outputs' own, so its sign is the sign of the pair's transfer. The
-helpers carry no DC and load no node. Once their output sense was set to
-match the .tf's, they agreed with the earlier .tf runs on all 320 transfers
-compared (16 instants at typical). Every pair is signed without an operating
-point of its own, so a device keeps a plus sign only where it has no probe.
-Such devices bound their share from above, and the bench stops if together
-they could move the corner by more than 0.1 dB.
+probes' output powers is four times the product of the pair's transfer and
+the outputs' own, so its sign is the sign of the pair's transfer. The probes
+carry no DC and load no node. Once their output sense was set to match the
+.tf's, they agreed with the earlier .tf runs on all 320 transfers compared
+(16 instants at typical). Every pair is signed without an operating point of
+its own, so a device keeps a plus sign only where it has no probe. Such
+devices bound their share from above, and the bench stops if together they
+could move the corner by more than 0.1 dB.
 
 Held LO negated
 ---------------
@@ -187,9 +187,11 @@ stepping, about 310 iterations a point. Gmin steps of 3 instead of 10, taken
 straight away in the decks above 50 C, found the same points in about 140
 iterations. At typical and in the cold corners the Newton iteration mostly
 converges, so those decks keep it and take only the smaller gmin steps. The
-bench now takes 45 to 53 s of CPU at typical against 219 s before, and 76 s
-at slow_hot against 275 s with the new signs and the old stepping (each from
-/usr/bin/time around signoff sim of the flicker bench, schematic).
+bench now takes 50 s of CPU at typical against 219 s before, and 76 s at
+slow_hot against 275 s with the new signs and the old stepping (each from
+/usr/bin/time around signoff sim of the flicker bench, schematic). Its rows,
+five corners and five mismatch seeds at slow_hot, add up to about 11
+CPU-minutes a CI run, where the landed bench took 71.
 
 Simulator notes inside result lines
 -----------------------------------

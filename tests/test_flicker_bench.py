@@ -176,23 +176,23 @@ def test_a_transconductor_on_one_pin_fails():
         flicker.coupling_bridges(os.path.join(CASES, "flicker_netlist_one_pin.sp"))
 
 
-def test_sign_helpers_give_the_sign_of_each_transfer(tmp_path):
+def test_sign_probes_give_the_sign_of_each_transfer(tmp_path):
     pairs = [("a", "b"), ("c", "d")]
-    shutil.copy(os.path.join(CASES, "sign_helpers.sp"), tmp_path)
-    (tmp_path / "sign_helpers.spice").write_text("\n".join(flicker.sign_helpers(pairs)) + "\n")
-    flicker.ngspice(str(tmp_path), "sign_helpers.sp", "sign_helpers.log")
-    _, vectors = read_raw(str(tmp_path / "sign_helpers_i.raw"))
-    helpers = {name[len("onoise_r") :]: values[0] ** 2 for name, values in vectors if name.startswith("onoise_r" + flicker.HELPER) and name.count("_") == 1}
-    assert flicker.helper_signs(helpers, 2) == [-1.0, 1.0]
+    shutil.copy(os.path.join(CASES, "sign_probes.sp"), tmp_path)
+    (tmp_path / "sign_probes.spice").write_text("\n".join(flicker.sign_probes(pairs)) + "\n")
+    flicker.ngspice(str(tmp_path), "sign_probes.sp", "sign_probes.log")
+    _, vectors = read_raw(str(tmp_path / "sign_probes_i.raw"))
+    probes = {name[len("onoise_r") :]: values[0] ** 2 for name, values in vectors if name.startswith("onoise_r" + flicker.SIGN_PROBE) and name.count("_") == 1}
+    assert flicker.probe_signs(probes, 2) == [-1.0, 1.0]
     # the cross term is four times the product of the two transfers
     thermal = 4 * BOLTZMANN * 300.15
-    assert helpers["sgnp0"] - helpers["sgnm0"] == pytest.approx(4 * (-8e3) * 2e3 * thermal, rel=1e-3)
-    assert helpers["sgnp1"] - helpers["sgnm1"] == pytest.approx(4 * 4e3 * 2e3 * thermal, rel=1e-3)
+    assert probes["sgnp0"] - probes["sgnm0"] == pytest.approx(4 * (-8e3) * 2e3 * thermal, rel=1e-3)
+    assert probes["sgnp1"] - probes["sgnm1"] == pytest.approx(4 * 4e3 * 2e3 * thermal, rel=1e-3)
 
 
-def test_missing_sign_helper_fails():
-    with pytest.raises(MeasureError, match="helpers of pair 1"):
-        flicker.helper_signs({"sgnp0": 2.0, "sgnm0": 1.0, "sgnp1": 1.0}, 2)
+def test_missing_sign_probe_fails():
+    with pytest.raises(MeasureError, match="probes of pair 1"):
+        flicker.probe_signs({"sgnp0": 2.0, "sgnm0": 1.0, "sgnp1": 1.0}, 2)
 
 
 def chopped_devices(count=8):
@@ -323,7 +323,7 @@ def seed_runs(out, corner, corners, plain=("0.537", "0.538")):
 
 
 def test_seed_summary_gives_each_seed_and_the_spread(tmp_path):
-    out = seed_runs(tmp_path / "typical", "typical", [(10, 3), (20, 4), (30, 5)])
+    out = seed_runs(tmp_path / "typical", "typical", [(10, 5), (20, 4), (30, 3)])
     runs = {"typical": flicker.sample_runs(out, "typical", 3)}
     plain = {"typical": flicker.plain_run(out, "typical")}
     text, failures = flicker.seeds_summary(3, runs, plain, [flicker.netlist_kind(out)], ["signoff sim ..."], "2026-12-21")
@@ -332,8 +332,8 @@ def test_seed_summary_gives_each_seed_and_the_spread(tmp_path):
     assert "   * - 2\n     - 20.000\n     - 4.000" in text
     assert "Without mismatch the same run gave 0.537 kHz for I and 0.538 kHz for Q." in text
     # I: mean 20, sigma 10, 50 against 100 and 30; Q: mean 4, sigma 1, 7
-    assert "     - I\n     - 3\n     - 20.00\n     - 10.00\n     - 50.00\n     - met\n     - missed" in text
-    assert "     - Q\n     - 3\n     - 4.00\n     - 1.00\n     - 7.00\n     - met\n     - met" in text
+    assert "     - I\n     - 3\n     - 20.00\n     - 10.00\n     - 50.00\n     - 30.00\n     - met\n     - missed" in text
+    assert "     - Q\n     - 3\n     - 4.00\n     - 1.00\n     - 7.00\n     - 5.00\n     - met\n     - met" in text
 
 
 def test_failed_seed_is_listed_and_fails(tmp_path):
