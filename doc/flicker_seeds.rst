@@ -1,12 +1,12 @@
 Flicker corner over mismatch seeds
 ==================================
 
-Made by ``make flicker-seeds`` on 2026-12-22, from the schematic netlist,
+Made by ``make flicker-seeds`` on 2026-12-22, from the extracted core and the other blocks as schematics,
 with the kit's mismatch drawn in 20 seeds at each corner. The
 commands were
 
-    signoff sim signoff/iqmixer.toml flicker --samples 20 -j 2 --corner typical --out build/flicker_seeds/typical
-    signoff sim signoff/iqmixer.toml flicker --samples 20 -j 2 --corner slow_hot --out build/flicker_seeds/slow_hot
+    signoff sim signoff/iqmixer.toml flicker --samples 20 -j 7 --corner typical --out build/flicker_seeds/typical
+    signoff sim signoff/iqmixer.toml flicker --samples 20 -j 7 --corner slow_hot --out build/flicker_seeds/slow_hot
 
 Each figure is the frozen-phase estimate of the baseband flicker corner.
 The mean plus three standard deviations is held to the specification's
@@ -23,67 +23,67 @@ typical
      - I corner (kHz)
      - Q corner (kHz)
    * - 1
-     - 3.722
-     - 1.115
+     - 0.692
+     - 0.545
    * - 2
-     - 3.163
-     - 0.701
+     - 0.503
+     - 0.491
    * - 3
-     - 2.300
-     - 4.923
+     - 0.644
+     - 0.520
    * - 4
-     - 3.312
-     - 1.579
+     - 0.594
+     - 0.636
    * - 5
-     - 1.331
-     - 1.375
+     - 0.580
+     - 0.646
    * - 6
-     - 3.220
-     - 1.926
+     - 0.841
+     - 0.534
    * - 7
-     - 1.299
-     - 2.487
+     - 0.674
+     - 0.557
    * - 8
-     - 1.433
-     - 3.676
+     - 0.603
+     - 1.123
    * - 9
-     - 1.703
-     - 0.555
-   * - 10
-     - 0.483
-     - 0.629
-   * - 11
-     - 2.581
-     - 1.973
-   * - 12
-     - 0.500
-     - 2.106
-   * - 13
-     - 0.451
-     - 0.908
-   * - 14
-     - 0.774
-     - 2.149
-   * - 15
-     - 1.131
-     - 1.447
-   * - 16
-     - 0.600
-     - 1.277
-   * - 17
-     - 1.530
      - 0.658
+     - 0.630
+   * - 10
+     - 0.613
+     - 0.873
+   * - 11
+     - 0.665
+     - 0.589
+   * - 12
+     - 0.524
+     - 0.514
+   * - 13
+     - 0.572
+     - 0.643
+   * - 14
+     - 0.603
+     - 0.544
+   * - 15
+     - 0.582
+     - 0.521
+   * - 16
+     - 0.639
+     - 0.673
+   * - 17
+     - 0.924
+     - 0.740
    * - 18
-     - 3.284
-     - 8.509
+     - 0.578
+     - 0.690
    * - 19
-     - 0.831
-     - 0.510
+     - 0.837
+     - 0.500
    * - 20
-     - 0.727
-     - 0.980
+     - 1.085
+     - 0.581
 
-Without mismatch the same run gave 0.537 kHz for I and 0.538 kHz for Q.
+Without mismatch the same run gave 0.528 kHz for I and 0.528 kHz for Q.
 
 slow_hot
 --------
@@ -95,67 +95,67 @@ slow_hot
      - I corner (kHz)
      - Q corner (kHz)
    * - 1
-     - 9.894
-     - 2.301
+     - 1.541
+     - 1.284
    * - 2
-     - 37.081
-     - 1.627
+     - 1.172
+     - 1.159
    * - 3
-     - 5.087
-     - 10.178
+     - 1.433
+     - 1.212
    * - 4
-     - 7.356
-     - 3.536
-   * - 5
-     - 4.793
-     - 5.681
-   * - 6
-     - 8.137
-     - 4.127
-   * - 7
-     - 2.821
-     - 5.413
-   * - 8
-     - 10.599
-     - 38.188
-   * - 9
-     - 3.484
-     - 1.329
-   * - 10
-     - 1.194
+     - 1.383
      - 1.434
-   * - 11
-     - 5.217
-     - 3.883
-   * - 12
-     - 1.312
-     - 4.296
-   * - 13
-     - 1.099
-     - 1.878
-   * - 14
-     - 2.014
-     - 4.939
-   * - 15
-     - 2.419
-     - 3.135
-   * - 16
+   * - 5
      - 1.393
-     - 2.923
+     - 1.443
+   * - 6
+     - 1.744
+     - 1.252
+   * - 7
+     - 1.499
+     - 1.305
+   * - 8
+     - 1.395
+     - 2.183
+   * - 9
+     - 1.418
+     - 1.399
+   * - 10
+     - 1.368
+     - 1.786
+   * - 11
+     - 1.494
+     - 1.352
+   * - 12
+     - 1.207
+     - 1.192
+   * - 13
+     - 1.326
+     - 1.473
+   * - 14
+     - 1.389
+     - 1.255
+   * - 15
+     - 1.311
+     - 1.203
+   * - 16
+     - 1.449
+     - 1.497
    * - 17
-     - 5.499
-     - 1.822
+     - 1.918
+     - 1.594
    * - 18
-     - 15.082
-     - 41.929
+     - 1.325
+     - 1.525
    * - 19
-     - 1.891
-     - 1.239
+     - 1.718
+     - 1.185
    * - 20
-     - 2.022
-     - 3.433
+     - 2.167
+     - 1.297
 
-Without mismatch the same run gave 1.294 kHz for I and 1.298 kHz for Q.
+Without mismatch the same run gave 1.235 kHz for I and 1.224 kHz for Q.
 
 Spread
 ------
@@ -175,38 +175,38 @@ Spread
    * - typical
      - I
      - 20
-     - 1.72
-     - 1.12
-     - 5.07
-     - 3.72
+     - 0.67
+     - 0.14
+     - 1.10
+     - 1.08
      - met
      - met
    * - typical
      - Q
      - 20
-     - 1.97
-     - 1.89
-     - 7.65
-     - 8.51
+     - 0.63
+     - 0.15
+     - 1.08
+     - 1.12
      - met
      - met
    * - slow_hot
      - I
      - 20
-     - 6.42
-     - 8.14
-     - 30.84
-     - 37.08
+     - 1.48
+     - 0.24
+     - 2.20
+     - 2.17
      - met
-     - missed
+     - met
    * - slow_hot
      - Q
      - 20
-     - 7.16
-     - 11.45
-     - 41.53
-     - 41.93
+     - 1.40
+     - 0.24
+     - 2.13
+     - 2.18
      - met
-     - missed
+     - met
 
 Every seed gave both corners.

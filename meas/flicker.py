@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import flickermath, tone
-from .netlist import leaf_instances
+from .netlist import leaf_instances, netlist_kind
 from .rawfile import read_raw
 from .running import require_running
 from .waveform import MeasureError, read_table, report, run_dir
@@ -585,14 +585,9 @@ def last_line(path):
     return lines[-1] if lines else ""
 
 
-def netlist_kind(out):
-    """Schematic or extracted, as the run's values.csv says."""
-    path = os.path.join(out, "spec", "values.csv")
-    if not os.path.isfile(path):
-        return None
-    with open(path) as handle:
-        kinds = {line.rstrip("\n").split(",")[-1] for line in list(handle)[1:] if line.strip()}
-    return kinds.pop() if len(kinds) == 1 else None
+def run_netlist(out, corner):
+    """Schematic or extracted core, from the cells file of the run at `corner` without mismatch."""
+    return netlist_kind(os.path.join(out, "spec", "flicker", corner, "cells.spice"))
 
 
 def seeds_summary(samples, runs_by_corner, plain, kinds, commands, day):
@@ -602,10 +597,11 @@ def seeds_summary(samples, runs_by_corner, plain, kinds, commands, day):
     and plain each corner's run without mismatch in the same form.
     """
     limits = (("limit", 100.0), ("stretch", 30.0))
-    netlist = " and ".join(sorted({kind or "not known (no values were written)" for kind in kinds}))
+    sources = {"schematic": "the schematic of every block", "extracted core": "the extracted core and the other blocks as schematics"}
+    netlist = " and ".join(sorted({sources[kind] for kind in kinds}))
     lines = ["Flicker corner over mismatch seeds", "=" * 34, ""]
     lines += [
-        f"Made by ``make flicker-seeds`` on {day}, from the {netlist} netlist,",
+        f"Made by ``make flicker-seeds`` on {day}, from {netlist},",
         f"with the kit's mismatch drawn in {samples} seeds at each corner. The",
         "commands were",
         "",
@@ -671,7 +667,7 @@ def write_seeds(path, samples, command, folders):
         corner, _, out = corner_and_out.partition("=")
         runs_by_corner[corner] = sample_runs(out, corner, samples)
         plain[corner] = plain_run(out, corner)
-        kinds.append(netlist_kind(out))
+        kinds.append(run_netlist(out, corner))
         commands.append(f"{command} --corner {corner} --out {out}")
     text, failures = seeds_summary(samples, runs_by_corner, plain, kinds, commands, datetime.date.today().isoformat())
     with open(path, "w") as handle:

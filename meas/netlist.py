@@ -118,3 +118,18 @@ def npn_terminals(path):
     if not devices:
         raise MeasureError(f"{path}: no npn13G2 found")
     return devices
+
+
+def netlist_kind(cells_path, cell="mixer_core"):
+    """'extracted core' or 'schematic': how a run's cells file holds `cell`.
+
+    signoff writes each run's subcircuits to cells.spice and heads a cell taken
+    from its layout with '* CELL, extracted by ...'.
+    """
+    if not os.path.isfile(cells_path):
+        raise MeasureError(f"{cells_path}: no such file, so the netlist of the run is unknown")
+    with open(cells_path) as handle:
+        cells = handle.read()
+    if not re.search(rf"(?im)^\.subckt\s+{cell}\s", cells):
+        raise MeasureError(f"{cells_path} holds no {cell}")
+    return "extracted core" if re.search(rf"(?im)^\*\s*{cell}, extracted\b", cells) else "schematic"

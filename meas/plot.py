@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import tran  # noqa: E402
+from .netlist import netlist_kind  # noqa: E402
 from .waveform import MeasureError, read_table  # noqa: E402
 
 CORE = "mixer_core"
@@ -35,11 +36,7 @@ def run_title(table):
     match = re.fullmatch(r"\* run at (.+)", head.strip())
     if not match:
         raise MeasureError(f"{folder}/run.sp does not begin with the conditions of its run: {head!r}")
-    cells = _read(os.path.join(folder, "cells.spice"))
-    if not re.search(rf"(?im)^\.subckt\s+{CORE}\s", cells):
-        raise MeasureError(f"{folder}/cells.spice holds no {CORE}")
-    extracted = re.search(rf"(?im)^\*\s*{CORE}, extracted\b", cells)
-    netlist = "extracted core" if extracted else "schematic"
+    netlist = netlist_kind(os.path.join(folder, "cells.spice"), CORE)
     state = os.path.splitext(os.path.basename(table))[0]
     return f"{state}, {bench} bench, {corner} ({match[1]}), {netlist}"
 

@@ -318,7 +318,7 @@ def seed_runs(out, corner, corners, plain=("0.537", "0.538")):
     for seed, pair in enumerate(corners, start=1):
         lines = [f"corner_i_khz = {pair[0]}", f"corner_q_khz = {pair[1]}"] if pair else ["flicker: supply current 0.01 mA is under 1.0 mA"]
         run_folder(folder / f"{corner}_sample_{seed}", lines)
-    (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nflicker,typical,0.5,kHz,schematic\n")
+    (folder / corner / "cells.spice").write_text("* The cells of bench flicker\n* mixer_core, extracted by Magic\n.subckt mixer_core vdd vss\n.ends\n")
     return str(out)
 
 
@@ -326,9 +326,9 @@ def test_seed_summary_gives_each_seed_and_the_spread(tmp_path):
     out = seed_runs(tmp_path / "typical", "typical", [(10, 5), (20, 4), (30, 3)])
     runs = {"typical": flicker.sample_runs(out, "typical", 3)}
     plain = {"typical": flicker.plain_run(out, "typical")}
-    text, failures = flicker.seeds_summary(3, runs, plain, [flicker.netlist_kind(out)], ["signoff sim ..."], "2026-12-21")
+    text, failures = flicker.seeds_summary(3, runs, plain, [flicker.run_netlist(out, "typical")], ["signoff sim ..."], "2026-12-21")
     assert failures == []
-    assert "on 2026-12-21, from the schematic netlist" in text
+    assert "on 2026-12-21, from the extracted core and the other blocks as schematics," in text
     assert "   * - 2\n     - 20.000\n     - 4.000" in text
     assert "Without mismatch the same run gave 0.537 kHz for I and 0.538 kHz for Q." in text
     # I: mean 20, sigma 10, 50 against 100 and 30; Q: mean 4, sigma 1, 7

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from meas.netlist import leaf_instances, npn_terminals
+from meas.netlist import leaf_instances, netlist_kind, npn_terminals
 from meas.waveform import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -36,3 +36,19 @@ def test_port_count_mismatch_fails():
 def test_missing_netlist_fails():
     with pytest.raises(MeasureError, match="no such file"):
         npn_terminals(os.path.join(CASES, "absent.sp"))
+
+
+@pytest.mark.parametrize("head, kind", [("* mixer_core, extracted by Magic\n", "extracted core"), ("* mixer_core\n", "schematic")])
+def test_netlist_kind_of_the_core(tmp_path, head, kind):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench conversion\n" + head + ".subckt mixer_core vdd vss\n.ends\n")
+    assert netlist_kind(str(cells)) == kind
+
+
+def test_netlist_kind_without_the_core_or_file_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* mixer_core, extracted by Magic\n.subckt rf_gm a b\n.ends\n")
+    with pytest.raises(MeasureError, match="holds no mixer_core"):
+        netlist_kind(str(cells))
+    with pytest.raises(MeasureError, match="no such file"):
+        netlist_kind(str(tmp_path / "absent.spice"))
