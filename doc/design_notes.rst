@@ -270,3 +270,27 @@ strips of each load.
 Magic extracts each rppd body as a net of its own, which carries the body's
 capacitance to the substrate (about 21 fF a strip). The extracted netlist
 keeps these nets, and LVS leaves them out.
+
+Operating point of the whole mixer at typical
+---------------------------------------------
+
+With the core extracted, the conversion bench stopped at typical with "Transient
+op failed, timestep too small", after gmin and source stepping had both failed
+on the self-heating node of a reference npn13G2, while the other four corners
+and the schematic core converged. The extracted core adds 40 dummy npn13G2
+that carry no current, and the kit's VBIC model reports a NaN in its
+temperature limiting at such points. A shunt of 1 Tohm from every node
+(rshunt=1e12 in both configurations' simulator options) lets the operating
+point converge at every corner. It leaks at most 2.6 pA a node and adds no
+noise that the flicker bench can see.
+
+signoff's labels for a drawn cell
+---------------------------------
+
+In a configuration of kind models, signoff prints each row as "met on the
+schematic" and writes "schematic" in the netlist column of spec/values.csv
+even where mixer_core is simulated from its extraction, which its run folders'
+cells.spice and its summary line ("Schematic of ptat_ref, lo_ppf, rf_gm") show.
+The project's documents therefore take the netlist of a run from cells.spice
+(meas/netlist.py, netlist_kind), and every figure from these configurations
+is of the whole mixer around the extracted core.
