@@ -7,6 +7,8 @@ CORNER ?= typical
 BENCH ?= conversion
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# Python with the klayout module, for the EXTBlock step of the layout
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: run sim flicker-shift flicker-seeds test unit signoff layout layout-plot pending clean
 
