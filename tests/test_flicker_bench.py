@@ -351,7 +351,10 @@ def test_failed_seed_is_listed_and_fails(tmp_path):
 
 def test_shift_target_runs_both_estimates_and_compares_them():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    result = subprocess.run(["make", "-n", "flicker-shift"], cwd=root, capture_output=True, text=True)
+    # a make above this one (make test) would add its flags and directory lines
+    quiet = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    command = ["make", "--no-print-directory", "-n", "flicker-shift"]
+    result = subprocess.run(command, cwd=root, env=quiet, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     runs = {}
