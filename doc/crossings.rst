@@ -31,7 +31,7 @@ which include the signed-off configurations and add these three:
      - 85 C
 
 Every run was ``signoff sim crossings/iqmixer_crossings.toml BENCH --corner
-CROSSING`` (or the mixer_core file for the core's bench) on 2026-12-21. The
+CROSSING`` (or the mixer_core file for the core's bench) on 2026-12-22. The
 three block benches simulate their block as schematic and the drawn core,
 where they hold it, from its extraction. The core's bench and the startup
 bench run the whole mixer around the extracted core. No block stopped working

@@ -113,7 +113,7 @@ are from the review's own probe runs.
      - CI grew past its 30 minute aim. The landed run took 220 CPU-minutes (flicker 71, compression 43), and the drawn core, the mismatch flicker rows, the strong-signal state and the faults would add 70 to 100 more.
      - serious
      - The flicker bench takes its transfer signs from sign probes, noise sources in its own .noise runs, instead of one .tf per device and instant. Compression runs four levels with 50 ns windows from 20 ns. The drawn core's own bench is a 55 ns deck, and the layout fault is aimed at LVS.
-     - CI wall and CPU time, and the CPU table in the README
+     - the CI run of commit e69587d, 62.5 CPU-minutes and 10 min 47 s on 8 cores, and the CPU table in the README
    * - T5
      - Interleaving the I and Q quads in one centroid would run their LO wires side by side. At 2.44 GHz each 10 fF from an I LO node to a Q LO node moves the I/Q phase by about 1.9 degrees, against 2.1 degrees of margin.
      - serious

@@ -7,62 +7,86 @@ puts far less flicker noise into the baseband than a MOS quad and switches
 fully on a few hundred millivolts of LO, which is how we reach a baseband
 flicker corner of 100 kHz or below. The RF transconductors are degenerated
 sg13_hv NMOS pairs, a two-stage RC polyphase filter makes the quadrature LO,
-and a self-biased PTAT reference sets every current and the LO common mode.
+and a self-biased PTAT reference sets every current. The LO common mode at
+the quad bases is taken from the collectors themselves, 0.1 V below their
+sensed common mode, so the quads keep their collector-emitter voltage in every
+state, power-up and the en edges included.
 
 ```
      lo_p lo_n                                  vdd
         |  |                                     |
    +-----------+ loi_p/n  +-------------------------------------+
-   |  lo_ppf   |--------->|             mixer_core              |--> i_p i_n
-   |  2 RC     |--------->|  switch_quad I    switch_quad Q     |--> q_p q_n
-   +-----------+ loq_p/n  |  load I           load Q            |
-        ^ vb_lo           +-------------------------------------+
-        |                      ^ ei_p/n               ^ eq_p/n
-   +-----------+          +----------+           +----------+
-   | ptat_ref  |--vgb---->| rf_gm I  |<--rf_p--->| rf_gm Q  |
-   | + start-up|--vtail-->|          |<--rf_n--->|          |
-   +-----------+          +----------+           +----------+
-        ^ en
+   |  lo_ppf   |--------->|             mixer_core              |--+--> i_p i_n
+   |  2 RC     |--------->|  switch_quad I    switch_quad Q     |--+--> q_p q_n
+   +-----------+ loq_p/n  |  load I           load Q            |  |
+     ^ vb_lo ^ hold       +-------------------------------------+  |
+     |       |                 ^ ei_p/n               ^ eq_p/n     |
+   +-----------+          +----------+           +----------+      |
+   | ptat_ref  |--vgb---->| rf_gm I  |<--rf_p--->| rf_gm Q  |      |
+   | + start-up|          |          |<--rf_n--->|          |      |
+   +-----------+          +----------+           +----------+      |
+     ^ en  ^ collector common mode, sensed from the four outputs ---+
 ```
 
 ## Results
 
-All figures below come from the schematic (every block as transistors, with
-estimated wire loads), from one `make test` run of the whole sign-off on
-2026-12-21 (`signoff run`, five corners, 20 mismatch seeds for the offset),
-whose spec table agreed to every digit shown with the earlier `signoff sim`
-runs of each bench. The typical column is the typical corner, and the worst
-column is the worst of slow_cold, slow_hot, fast_cold and fast_hot. No figure
-of this table comes from a model or an extracted layout. The core has since
-been drawn, and the figures of the extracted core are in the section on its
-layout below.
+The figures come from two kinds of run on 2026-12-22, and every one says
+which. The extracted-core columns are the CI run of commit e69587d
+(`bash .ci/run` in a fresh clone, `signoff run` of both configurations, five
+corners, the mismatch seeds that the rows ask for). There the whole mixer is
+simulated with the drawn core from its extraction and the other blocks as
+schematics. The schematic column is `signoff sim ... --corner typical
+--samples 0 --schematic` of each bench, with every block as its schematic (the
+core without the estimated wire loads that it lost once drawn). The worst
+column is the worst over the five corners, with its corner.
 
-| Row | Limit | Typical | Worst of the other corners | Bench |
-|---|---|---|---|---|
-| Image rejection of I + jQ, whole circuit (function_typical, function) | at least 25 dB | 41.9 dB | 50.8 dB (slow_hot) | function |
-| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.79 dB | 10.27 dB (slow_cold) | conversion |
-| Gain at 0 dBm LO against +6 dBm LO | at most 1 dB | 0.17 dB | 0.20 dB (fast_cold) | conversion |
-| I/Q gain imbalance, 2.40 to 2.48 GHz | at most 0.8 dB | 0.004 dB | 0.007 dB (slow_hot) | quadrature |
-| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.92 deg | 0.50 deg (slow_hot) | quadrature |
-| Output DC offset, mean and 3 sigma of 20 seeds | within 20 mV | I 9.7 mV, Q 11.3 mV | typical only | offset |
-| Flicker corner (estimate) | at most 100 kHz, stretch 30 kHz | 0.48 kHz | 1.18 kHz (slow_hot) | flicker |
-| Supply current | at most 3.2 mA | 2.24 mA | typical only (3.13 mA at fast_hot in a `signoff sim` run) | supply |
-| Collector-emitter voltage of all 41 npn13G2, running and with en low | at most 1.4 V | 0.92 V | 0.95 V (fast_cold) | conversion |
-| Input 1 dB compression point (stretch) | -18 dBm or better | -12.3 dBm | -14.7 dBm (slow_cold) | compression |
-| Start-up after a supply ramp or an en edge | at most 1000 ns | 516 ns | 677 ns (slow_cold) | startup |
-| Model gain against the transistors | within 0.5 dB | not built | | model |
+| Row | Limit | Schematic, typical | Extracted core, typical | Extracted core, worst | Bench |
+|---|---|---|---|---|---|
+| Image rejection of I + jQ (function_typical, function) | at least 25 dB | 42.1 dB | 42.1 dB | 42.1 dB (typical) | function |
+| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.75 dB | 10.53 dB | 10.22 dB (slow_hot) | conversion |
+| Gain at 0 dBm LO against +6 dBm LO | at most 1 dB | 0.15 dB | 0.16 dB | 0.19 dB (fast_cold) | conversion |
+| I/Q gain imbalance, 2.40 to 2.48 GHz | at most 0.8 dB | 0.008 dB | 0.005 dB | 0.005 dB (typical) | quadrature |
+| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.96 deg | 0.94 deg | 0.94 deg (typical) | quadrature |
+| Output DC offset, mean and 3 sigma of 20 seeds (offset_i, offset_q) | within 20 mV | not run | I 13.1 mV, Q 11.9 mV | typical only | offset |
+| Flicker corner, no mismatch (estimate) | at most 100 kHz, stretch 30 kHz | 0.53 kHz | 0.53 kHz | 1.23 kHz (slow_hot) | flicker |
+| Flicker corner, mean and 3 sigma of 5 seeds (own rows, estimate) | at most 100 kHz, stretch 30 kHz | not run | slow_hot only | I 1.79 kHz, Q 1.69 kHz (slow_hot) | flicker |
+| Supply current | at most 3.2 mA | 2.13 mA | 2.13 mA | typical only | supply |
+| Supply current, mean and 3 sigma of 20 seeds (own row) | at most 3.2 mA | not run | 2.40 mA | typical only | offset |
+| Collector-emitter voltage of every npn13G2: 0 and +6 dBm LO, strong RF, en low | at most 1.4 V | 1.389 V | 1.378 V | 1.389 V (fast_cold) | conversion |
+| Collector-emitter voltage of every npn13G2 over supply ramps and en edges (vce_startup) | at most 1.4 V | 1.063 V | 1.005 V | 1.089 V (slow_cold) | startup |
+| Input 1 dB compression point (stretch) | -18 dBm or better | -11.04 dBm | -11.35 dBm | -13.36 dBm (slow_cold) | compression |
+| Start-up after a supply ramp or an en edge | at most 1000 ns | 597 ns | 597 ns | 751 ns (slow_hot) | startup |
+| Model gain against the transistors | within 0.5 dB | not built | not built | | model |
 
-The gain from the source's EMF (gain_source_db) is 7.4 dB at typical, and each
-rf pin shows about 417 fF (both transconductors, rf_gm bench) for the LNA to
-tune out. The flicker corner is an estimate from .noise at frozen LO phases,
-without mismatch. Its white floor at typical is 21.4 nV/rtHz at each output.
+The core's own configuration, signoff/mixer_core.toml, passed in the same CI
+run: zero DRC errors, an LVS match, and its vce row at 0.951 V (fast_cold) over
+the core's 72 npn13G2, 32 switches and 40 dummies, at 0 and +6 dBm LO and
+with en low.
+
+The collector-emitter figure is set by the strong-signal state, +6 dBm LO with
+RF at -8 dBm, 3 dB past the 1 dB compression point. There a collector whose
+path is fully steered by the RF rises by nearly the whole load drop above its
+common mode, and the margin is 11 mV. At 0 and +6 dBm LO with a -40 dBm RF
+tone the peak is 0.93 V (slow_cold), and the base-collector junctions stay
+within 0.27 V of forward bias at +6 dBm LO (0.75 V in the strong state).
+
+With mismatch the flicker corner is quoted from the 20 seeds of
+`make flicker-seeds` as well (doc/flicker_seeds.rst, extracted core): mean and
+3 sigma 1.1 kHz at typical and 2.2 kHz at slow_hot, highest seed 2.2 kHz. All
+flicker corners are estimates from .noise at frozen LO phases. The white floor
+at typical is 20.1 nV/rtHz at each output (extracted core), and the output
+flicker at 100 Hz 46.1 nV/rtHz. The gain from the source's EMF
+(gain_source_db) is 7.13 dB at typical on the extracted core, and each rf pin
+shows about 414 fF (both transconductors, rf_gm block bench, typical) for the
+LNA to tune out. Runs at the crossings of the ranges are in doc/crossings.rst.
 
 ![I and Q outputs at typical](doc/iq_outputs.png)
 
-The plot is made by `make run` (meas/plot.py) from the conversion bench at
-typical, schematic. Open rows and parts not yet built are listed in
-`signoff/pending`, and every design failure met so far is in
-`doc/design_notes.rst`.
+The plot is made by `make run` (meas/plot.py), which runs the conversion bench
+at typical with the extracted core and titles the picture from the run.
+Open rows and parts not yet built are listed in `signoff/pending`, and every
+design failure met so far is in `doc/design_notes.rst`, with the design review
+in `doc/design_review.rst`.
 
 ## Setup and the two commands
 
@@ -89,7 +113,10 @@ Both commands create `build/venv` and install the Python packages of
 `requirements.txt` into it first, and both draw the core with `make layout`,
 since every bench simulates its extraction. Magic and KLayout are needed for
 that step. On a fresh machine, `bash .ci/run` also
-installs the system packages (make, python3-venv) and then runs `make test`.
+installs the system packages (make, patch, python3-venv) and then runs
+`make test`. The CI run of commit e69587d took 62.5 CPU-minutes (3747 s user
+and 34 s system, `/usr/bin/time` around `bash .ci/run`) and 10 min 47 s on
+this 8-core machine, with an empty HOME in a fresh clone.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` runs the flicker estimate at typical with its frozen
 instants as they are and moved by half a step, and fails unless the corners
@@ -113,15 +140,43 @@ The Q quad's LO lags the I quad's by 90 degrees. For an RF tone above the LO
 the Q output leads the I output, and the wanted tone sits at minus the offset
 frequency in I + jQ.
 
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `circuits/`, and
+`circuits/iqmixer.spice` joins them with estimated wire loads between blocks.
+
+| Block | Ports | What it does |
+|---|---|---|
+| ptat_ref | vdd vss en sense_ip sense_in sense_qp sense_qn vgb vb_lo hold | 1:24 delta-VBE reference with start-up, the transconductors' gate bias from a replica, vb_lo from the sensed collector common mode, and the hold signal |
+| lo_ppf | lo_p lo_n vb_lo hold loi_p loi_n loq_p loq_n vdd vss | LO coupling, two RC polyphase stages, and pull-ups on the LO feed while hold is low |
+| rf_gm | rf_p rf_n vgb out_p out_n vss | RF coupling, degenerated sg13_hv NMOS pair with a 120 ohm tail resistor |
+| mixer_core | vdd vss ei_p ei_n eq_p eq_n loi_p loi_n loq_p loq_n i_p i_n q_p q_n | both npn13G2 switching quads (switch_quad) and their rppd loads (load), the drawn cell |
+
+The reference keeps the quads safe in every state. Four 100 kohm resistors
+sense the common mode of the outputs, the level shift's 4 uA puts that node
+0.1 V below the collectors, and a PMOS follower copies it to vb_lo, which
+feeds the quad bases through the polyphase filter. The bases therefore follow
+the collectors whatever current the quads carry. While en is low, and for
+about 150 ns after the reference's loop starts, the hold node keeps W/L=100
+pull-ups on the LO feed nodes on, so that the bases ride up with the
+collectors through a supply ramp. hold starts at zero on its own 1 pF and is
+charged by two mirror units once the loop runs. The planted fault
+`tests/faults/hold_cap_to_vdd.patch` ties that capacitor to vdd instead, and
+the vce_startup row catches it.
+
 ## Benches
 
 Every bench feeds the mixer through the source impedances above, with the
 VGA load on the outputs (`benches/common/fixture.spice`). Frequencies are
 multiples of 10 MHz, so a window of 50 or 100 ns holds whole periods of the
 LO, the RF and the 20 MHz output, and the measurements in `meas/` integrate
-the waveform exactly over such windows. The supply, offset and flicker
-measurements print nothing unless the supply current and the LO at the quads
-show a running circuit.
+the waveform exactly over such windows. A measurement whose figure a dead
+circuit would meet prints nothing unless the circuit runs in every path: at
+least 1.4 mA of supply current, at least 0.3 V of drop across each path's
+loads, and at least 0.1 V of LO at each quad's bases. One path dead leaves
+its loads with no drop at any corner, while the supply current of a mixer with
+one path dead at fast_hot (1.75 mA) is above that of a whole one at slow_cold
+(1.57 mA).
 
 ngspice has no periodic noise analysis, so the flicker corner is an estimate.
 The flicker bench runs a transient of the whole mixer, 10 ns of settling and
@@ -153,30 +208,35 @@ The bench prints corner_khz for each path for the flicker rows, and
 corner_i_khz and corner_q_khz once each, which the mismatch rows hold at
 slow_hot over 5 seeds.
 
-User CPU time of one run of each bench at the typical corner, one ngspice
-thread each, measured with `/usr/bin/time` around `signoff sim` on this
-8-core machine while other benches ran beside it:
+User CPU time of one run of each bench at the typical corner, without
+mismatch, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 on
+this 8-core machine, with the other benches of the table running beside it.
+The CI column multiplies it by the runs that CI makes of the bench (corners,
+mismatch seeds and the planted fault's reruns). With the unit tests (1.2
+CPU-minutes) these come to about the 62.5 CPU-minutes that the CI run took. The column before is the landed CI run
+before the core was drawn, summed over its corners and seeds.
 
-| Bench | What it runs | CPU at typical |
-|---|---|---|
-| function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 104 s |
-| conversion | 150 ns at 0 dBm and +6 dBm LO, 60 ns with en low | 243 s |
-| quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 285 s |
-| offset | 54 ns with the RF idle, 20 mismatch seeds | 589 s for the 20 seeds |
-| supply | 75 ns running and 75 ns with en low | 81 s |
-| startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 47 s |
-| compression | 100 ns at each of -40, -20, -16, -12 and -8 dBm | 300 s |
-| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 50 s (52, 51, 76 and 113 s at slow_cold, fast_cold, slow_hot and fast_hot, about 68 s a mismatch seed at slow_hot) |
-| ptat_ref | block bench: ramps, enable and load steps | 11 s |
-| lo_ppf | block bench: the filter into both quads | 15 s |
-| rf_gm | block bench: both transconductors into the quads | 30 s |
-| conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low, extracted core | 73 s |
+| Bench | What it runs | Extracted core, typical | Schematic, typical | Runs in CI | CI, CPU-minutes | Before, CPU-minutes |
+|---|---|---|---|---|---|---|
+| function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 33 s | 24 s | 5 | 2.8 | 14 |
+| conversion | 150 ns at 0 and +6 dBm LO, 100 ns of strong RF, 60 ns with en low | 122 s | 101 s | 5 | 10.2 | 32 |
+| quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 97 s | 75 s | 5 | 8.1 | 36 |
+| offset | 54 ns with the RF idle | 12 s | 10 s | 21 (20 seeds) | 4.3 | 21 |
+| supply | 75 ns running and 75 ns with en low | 27 s | 20 s | 1 | 0.5 | 2 |
+| startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 24 s | 17 s | 10 (5 for the fault) | 4.0 | 7 |
+| compression | 70 ns at each of -40, -16, -12 and -8 dBm | 70 s | 54 s | 5 | 5.8 | 43 |
+| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 128 s | 22 s | 10 (5 seeds at slow_hot) | about 21 | 71 |
+| conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low | 36 s | | 5 | 3.0 | |
+| ptat_ref | block bench: ramps, en edges and load steps | 8 s | | 0 | | |
+| lo_ppf | block bench: the filter into both quads | 11 s | | 0 | | |
+| rf_gm | block bench: both transconductors into the quads | 20 s | | 0 | | |
 
 Each offset seed needs the 50 ns of settling that the specification allows
 before its window of ten LO periods. The flicker bench took 219 s at typical
-and 20 minutes of wall time at slow_hot before its signs came from its noise
-runs. Its rows now cost about 11 CPU-minutes a CI run, five corners and five
-mismatch seeds at slow_hot, by the sum of the runs above.
+before its signs came from its own noise runs. On the extracted core it costs
+several times the schematic's, because the extraction gives each rppd body a
+net of its own and adds the core's 40 dummies. The block benches are for
+`signoff sim` only, and no row uses them.
 
 ## Layout of the core
 
@@ -238,24 +298,8 @@ quad and any net of the Q quad.
 | ei_p, ei_n (and eq) | 19.55 fF | 34.42 fF | 34.44 fF | 4.22 fF | 4.22 fF |
 | i_p, i_n (and q) | 14.57 fF | 31.28 fF | 30.60 fF | 8.97 fF | 8.20 fF |
 
-The runs below simulate the whole mixer with the extracted core at the typical
-corner (`signoff sim` of each bench). The schematic's figures, with the
-estimated wire loads that the core has now lost, are those of the results
-table above.
-
-| Figure | Extracted core | Schematic |
-|---|---|---|
-| Supply current (supply) | 2.235 mA | 2.24 mA |
-| Image rejection (function) | 41.68 dB | 41.9 dB |
-| Conversion gain, I and Q (conversion) | 10.62 dB | 10.79 dB |
-| Gain at 0 dBm LO against +6 dBm LO (conversion) | 0.16 dB | 0.17 dB |
-| I/Q phase error, worst of 2.40, 2.44 and 2.48 GHz (quadrature) | 0.94 deg | 0.92 deg |
-| Collector-emitter voltage, all 81 npn13G2 (conversion) | 0.920 V | 0.92 V |
-
-The core's own vce row (mixer_core.toml, the core's 72 npn13G2 with their 40
-dummies) read 0.918 V at typical and 0.951 V at fast_cold in a whole
-`signoff run` of that configuration, against 0.92 V and 0.95 V on the
-schematic.
+The figures of the whole mixer around the extracted core are those of the
+results table above.
 
 ## Layout of the project
 
@@ -265,9 +309,10 @@ schematic.
 | layout/ | the Magic script of the core, its EXTBlock step and its picture |
 | benches/ | ngspice decks of the whole mixer, and block benches in `benches/blocks/` |
 | meas/ | the measurements (Python, numpy and scipy) |
-| tests/ | pytest cases of known answer, with their inputs in `tests/cases/` |
+| tests/ | pytest cases of known answer, with their inputs in `tests/cases/`, the planted faults in `tests/faults/` and deliberate measurement bugs in `tests/mutants/` |
 | signoff/ | the configurations, the locked limits and the list of open rows |
-| doc/ | design notes, the design review and plots |
+| doc/ | design notes, the design review, the crossing runs, the flicker seeds and plots |
+| crossings/ | configurations of the crossings of the ranges, run by hand and not in CI |
 
 The limits come from the specification and are locked in
 `signoff/iqmixer.limits.toml` and `signoff/mixer_core.limits.toml`. The reference paper behind the design is
