@@ -131,18 +131,25 @@ def lo_cycle(directory):
     ngspice(directory, "lo_cycle.sp", "lo_cycle.log")
     data = read_table(os.path.join(directory, "lo_cycle.txt"), [f"v({net})" for net in nets] + ["i(vdd)"])
     window = (stop - PERIOD, stop)
+    means, amplitudes, running = running_state(data, window, nets)
+    return data, window, means, amplitudes, running
+
+
+def running_state(data, window, nets):
+    """Cycle means of the nets, the LO at both quads and the supply current and
+    load drops of the running circuit, once every path is shown running."""
     time = data["time"]
     idd = -1e3 * tone.mean(time, data["i(vdd)"], *window)
     amplitudes = []
     for positive, negative in (("loi_p", "loi_n"), ("loq_p", "loq_n")):
         wave = data[f"v(xdut.{positive})"] - data[f"v(xdut.{negative})"]
         amplitudes.append(abs(tone.phasor(time, wave, F_LO, *window)))
-    require_running(idd, amplitudes)
     means = {net: tone.mean(time, data[f"v({net})"], *window) for net in nets}
     running = {"idd": idd}
     for output, (positive, negative) in OUTPUTS.items():
         running[output] = load_drop(means["vdd"], means[positive], means[negative])
-    return data, window, means, amplitudes, running
+    require_running(idd, amplitudes, [running[output] for output in OUTPUTS])
+    return means, amplitudes, running
 
 
 def nodesets(means):

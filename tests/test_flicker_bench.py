@@ -365,3 +365,37 @@ def test_shift_target_runs_both_estimates_and_compares_them():
     assert set(runs) == {"plain", "shifted"}
     compare = f"python3 -m meas.flicker shift {runs['plain']}/spec/flicker/typical {runs['shifted']}/spec/flicker/typical"
     assert lines[-1] == compare
+
+
+def cycle_record(drop_q):
+    """One LO period of a running mixer, with the Q loads dropping `drop_q`."""
+    time = np.linspace(0, flicker.PERIOD, 401)
+    lo = 0.15 * np.cos(2 * np.pi * time / flicker.PERIOD)
+    flat = np.ones_like(time)
+    return {
+        "time": time,
+        "i(vdd)": -2.1e-3 * flat,
+        "v(vdd)": 2.5 * flat,
+        "v(i_p)": 1.75 * flat,
+        "v(i_n)": 1.75 * flat,
+        "v(q_p)": (2.5 - drop_q) * flat,
+        "v(q_n)": (2.5 - drop_q) * flat,
+        "v(xdut.loi_p)": 1.65 + lo,
+        "v(xdut.loi_n)": 1.65 - lo,
+        "v(xdut.loq_p)": 1.65 + lo,
+        "v(xdut.loq_n)": 1.65 - lo,
+    }
+
+
+def test_running_state_of_the_cycle():
+    nets = ["vdd", "i_p", "i_n", "q_p", "q_n"]
+    means, amplitudes, running = flicker.running_state(cycle_record(0.75), (0, flicker.PERIOD), nets)
+    assert running["idd"] == pytest.approx(2.1)
+    assert running["i"] == pytest.approx(0.75) and running["q"] == pytest.approx(0.75)
+    assert amplitudes == pytest.approx([0.3, 0.3], rel=1e-3)
+    assert means["vdd"] == pytest.approx(2.5)
+
+
+def test_cycle_with_a_dead_path_fails():
+    with pytest.raises(MeasureError, match="Q path is not running"):
+        flicker.running_state(cycle_record(0.0), (0, flicker.PERIOD), ["vdd", "i_p", "i_n", "q_p", "q_n"])
