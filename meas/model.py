@@ -1,15 +1,4 @@
-"""The Verilog-A model's parameters from block runs, and its gain against the transistors.
-
-One command bench at one corner:
-  1. blocks.sp: LO off, quad bases held; operating point, the switching curve
-     of each quad, the transconductor and pins at the RF, and the output
-     pairs' impedance with and without the VGA.
-  2. switching.sp: LO at 0 dBm, a test current at the quad emitters.
-  3. reference.sp: the whole mixer at 0 dBm LO and -40 dBm RF.
-  4. model.sp: the compiled model, fitted from 1 and 2, in the same fixture.
-It prints the model's gain, the transistors' and their difference for each
-path, and the fitted parameters. A failed run, fit or compile exits non-zero.
-"""
+"""The Verilog-A model fitted from block runs, and its gain against the transistors."""
 
 import os
 import re

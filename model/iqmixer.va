@@ -1,23 +1,8 @@
-// I/Q downconversion mixer, behavioural model for OpenVAF
+// I/Q downconversion mixer, behavioural model
 //
-// The same pins as the transistor-level iqmixer, less en. Every parameter is
-// fitted from block runs at one corner (meas/model.py); the defaults leave the
-// model dead, so a parameter that was not passed shows as no gain.
-//
-// Continuous time only: the quadrature LO is made from the LO pins with ddt,
-// which is exact at f_lo alone.
-//
-//   rf pins       r_in || c_in to vss each
-//   transconductor i_rf = gm1 v_rf + gm3 v_rf^3        (v_rf = V(rf_p, rf_n))
-//   LO pins       r_lo || c_lo across them
-//   LO at bases   v_bi = k_i v_lo
-//                 v_bq = k_q (cos(ph_q) v_lo + sin(ph_q) ddt(v_lo) / w_lo)
-//   switching     s = tanh(v_b / v_s)
-//   collectors    i(out_p) = i_dc + (alpha s i_rf + i_os) / 2
-//                 i(out_n) = i_dc - (alpha s i_rf + i_os) / 2
-//   loads         r_l from vdd, c_l to vss, at each output
-//   noise         across each output pair: s_white + k_flicker / f^ef (A^2/Hz)
-//   supply        i_rest from vdd to vss besides the loads
+// The defaults leave the model dead, so a parameter that the fit did not pass
+// shows as no gain. The Q LO is made with ddt and is in quadrature at f_lo
+// alone, since OpenVAF runs only continuous-time functions correctly.
 
 `include "constants.vams"
 `include "disciplines.vams"
