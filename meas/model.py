@@ -37,7 +37,7 @@ def environment(name):
 # ---------------------------------------------------------------- decks
 
 
-def model_top(directory):
+def model_top(directory, path=None):
     """The top level for the block runs, written into the run folder.
 
     From circuits/iqmixer.spice: a DC source in series with each quad base
@@ -45,7 +45,7 @@ def model_top(directory):
     each transconductor drain, and a test current across each quad's emitters
     at f_rf of amplitude inj (a deck parameter).
     """
-    path = os.path.join(os.getcwd(), "circuits", "iqmixer.spice")
+    path = path or os.path.join(os.getcwd(), "circuits", "iqmixer.spice")
     with open(path) as handle:
         lines = handle.read().split("\n")
 
@@ -374,12 +374,15 @@ def gains(data, lo_volts=None):
     return mixer.gain_db(i_phasor, rf), mixer.gain_db(q_phasor, rf)
 
 
-def gain_errors(model, transistors):
-    """|model - transistors| in dB for each path, and the worst of them."""
-    errors = [abs(m - t) for m, t in zip(model, transistors)]
-    if len(errors) != 2 or not all(np.isfinite(errors)):
-        raise MeasureError(f"gain errors {errors} are not two numbers")
-    return errors, max(errors)
+def gain_figures(model, transistors):
+    """Figures of the comparison: each path's gains and error, and the model's lower gain."""
+    model, transistors = tuple(model), tuple(transistors)
+    if len(model) != 2 or len(transistors) != 2 or not all(np.isfinite(model + transistors)):
+        raise MeasureError(f"gains {model} and {transistors} are not two numbers each")
+    lines = []
+    for path, m, t in zip(PATHS, model, transistors):
+        lines += [(f"model_gain_{path}_db", m), (f"transistor_gain_{path}_db", t), ("gain_error_db", abs(m - t))]
+    return lines + [("model_gain_db", min(model))]
 
 
 def block_fit(directory):
@@ -420,12 +423,8 @@ def main():
     ngspice(directory, write_deck(directory, "reference.sp"))
     data = read_table(os.path.join(directory, "reference.txt"), tran.COLUMNS)
     transistors = gains(data)
-    errors, _ = gain_errors(model, transistors)
-    for path, m, t, e in zip(PATHS, model, transistors, errors):
-        report(f"model_gain_{path}_db", m)
-        report(f"transistor_gain_{path}_db", t)
-        report("gain_error_db", e)
-    report("model_gain_db", min(model))
+    for name, value in gain_figures(model, transistors):
+        report(name, value)
     for key in ("gm1", "v_s", "alpha_i", "alpha_q", "k_i", "k_q", "phase_q", "r_li", "c_li", "c_in", "lo_i_v"):
         scale = {"gm1": 1e3, "c_li": 1e15, "c_in": 1e15}.get(key, 1)
         unit = {"gm1": "_ms", "c_li": "_ff", "c_in": "_ff"}.get(key, "")

@@ -23,9 +23,11 @@ ren en_source en 1k
 
 .control
 pre_osdi iqmixer.osdi
+* The model switches within a few ps at 0 dBm LO, and steps of 10 ps lose
+* 0.08 dB of its gain; 2 ps steps keep it within 0.005 dB of the equation.
 set wr_singlescale
 set wr_vecnames
-tran 10p 100n 49n 10p
+tran 2p 100n 49n 2p
 wrdata model.txt all
 .endc
 .end
