@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Python with the klayout module, for the EXTBlock step of the layout
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run sim flicker-shift flicker-seeds test unit signoff layout layout-plot pending clean
+.PHONY: run sim datasheet flicker-shift flicker-seeds test unit signoff layout layout-plot pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -54,6 +54,16 @@ SEED_SIM = signoff sim $(CONFIG) flicker --samples $(SEEDS) -j 2
 flicker-seeds: $(VENV)/installed layout
 	for corner in $(SEED_CORNERS); do $(SEED_SIM) --corner $$corner --out build/flicker_seeds/$$corner || true; done
 	python3 -m meas.flicker seeds doc/flicker_seeds.rst $(SEEDS) "$(SEED_SIM)" $(foreach corner,$(SEED_CORNERS),$(corner)=build/flicker_seeds/$(corner))
+
+# The datasheet's tables and curves: the model bench at every corner and the
+# curves bench at typical, then meas/datasheet.py over them and over the
+# sign-off run of SIGNOFF_RUN (by default the one that make test leaves)
+SIGNOFF_RUN ?= build/signoff/iqmixer
+DATASHEET_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+datasheet: $(VENV)/installed layout
+	for corner in $(DATASHEET_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/datasheet/model/$$corner || exit 1; done
+	signoff sim $(CONFIG) curves --corner typical --out build/datasheet/curves
+	python3 -m meas.datasheet $(SIGNOFF_RUN) build/datasheet/model build/datasheet/curves/spec/curves/typical doc
 
 unit: $(VENV)/installed
 	python3 -m pytest -q tests

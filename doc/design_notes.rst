@@ -294,3 +294,21 @@ cells.spice and its summary line ("Schematic of ptat_ref, lo_ppf, rf_gm") show.
 The project's documents therefore take the netlist of a run from cells.spice
 (meas/netlist.py, netlist_kind), and every figure from these configurations
 is of the whole mixer around the extracted core.
+
+Model gain against the transistors
+----------------------------------
+
+The first fit of the model gave 9.88 dB at typical against the transistors'
+10.53 dB, 0.65 dB apart. The share alpha of the RF current that reaches the
+loads came from a test current injected at the quad emitters, and part of that
+current flows into the transconductors' drains (their capacitance at
+2.46 GHz), while the transconductance, read at the drain terminals, already
+leaves it out. The drain loss was counted twice. The switching run now saves
+the drain currents, and alpha is taken against the current that leaves the
+quad emitters, the test current less the drains' share. The error fell to
+0.11 dB.
+
+Of what was left, 0.08 dB came from the model's own run. At 0 dBm LO the
+model's tanh switches in a few ps, and steps of 10 ps lose part of the
+fundamental. The model's decks now step at 2 ps, within 0.005 dB of the
+equation (tests/test_model.py), and the error at typical is 0.03 dB.

@@ -1,0 +1,459 @@
+"""Tables and curves of the datasheet, from a sign-off run, the model's runs and the long records."""
+
+import argparse
+import csv
+import datetime
+import os
+import subprocess
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import compression, mixer, tone, tran  # noqa: E402
+from .netlist import netlist_kind  # noqa: E402
+from .settle import compression_point  # noqa: E402
+from .waveform import MeasureError, read_table  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+SCRIPT = "meas/datasheet.py"
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHMS = 200.0
+MODEL_ROWS = ("model_gain", "model_gain_min")
+
+
+# ---------------------------------------------------------------- runs
+
+
+def clone_of(folder):
+    """The project clone that holds a run folder, and its commit."""
+    path = os.path.abspath(folder)
+    while path != "/" and not os.path.isdir(os.path.join(path, ".git")):
+        path = os.path.dirname(path)
+    if path == "/":
+        raise MeasureError(f"{folder} is not inside a project clone")
+    result = subprocess.run(["git", "-C", path, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"no commit for {path}")
+    return path, result.stdout.strip()
+
+
+def run_label(folder, what):
+    """'what of commit C on DATE', the date being that of the folder's newest file."""
+    _, commit = clone_of(folder)
+    newest = max(os.path.getmtime(os.path.join(root, name)) for root, _, names in os.walk(folder) for name in names)
+    day = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc).date().isoformat()
+    return f"{what} of commit {commit} on {day}"
+
+
+def figures(path):
+    """'name = value' lines of a log, in order."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split(" = ")
+            if len(parts) == 2 and parts[0].strip().replace("_", "").isalnum():
+                try:
+                    value = float(parts[1])
+                except ValueError:
+                    continue
+                if not np.isfinite(value):
+                    raise MeasureError(f"{path}: {line.strip()} is not a finite number")
+                found.append((parts[0].strip(), value))
+    return found
+
+
+def named(found, name):
+    values = [value for key, value in found if key == name]
+    if not values:
+        raise MeasureError(f"no figure {name}")
+    return values
+
+
+def bench_dir(run, bench, corner):
+    path = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(path):
+        raise MeasureError(f"{path}: no such run")
+    return path
+
+
+# ---------------------------------------------------------------- figure table
+
+
+def spec_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows = spec_rows(data["include"]) + rows
+    return rows
+
+
+def read_values(path):
+    """values.csv of a sign-off run: {row: [(where, value)]}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise MeasureError(f"{path}: {record} has no number") from None
+            found.setdefault(record["row"], []).append((record["where"], value))
+    return found
+
+
+def model_values(model_runs):
+    """The model bench's figures at each corner, as values.csv would hold them."""
+    found = {"model_gain": [], "model_gain_min": []}
+    for corner in CORNERS:
+        log = os.path.join(model_runs, corner, "spec", "model", corner, "command.log")
+        lines = figures(log)
+        found["model_gain"] += [(corner, value) for value in named(lines, "gain_error_db")]
+        found["model_gain_min"] += [(corner, value) for value in named(lines, "model_gain_db")]
+    return found
+
+
+def worst(values, row):
+    if "max" in row and "min" not in row:
+        return max(values)
+    return min(values)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value):
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.2f}"
+    return f"{value:.3f}"
+
+
+def figure_table(rows, values, sources):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+        "     - Limit",
+        "     - Min",
+        "     - Typ",
+        "     - Max",
+        "     - Unit",
+        "     - Source",
+    ]
+    for row in rows:
+        found = values.get(row["name"], [])
+        cells = ["", "", ""]
+        if not found:
+            cells = ["not run", "", ""]
+        elif row.get("samples"):
+            spread = [value for _, value in found]
+            where = found[0][0]
+            cells = ["", f"{number(min(spread))} to {number(max(spread))}" if len(spread) > 1 else number(spread[0]), ""]
+            cells[1] += f" ({where})"
+        else:
+            per_corner = {}
+            for where, value in found:
+                per_corner.setdefault(where, []).append(value)
+            worsts = {corner: worst(items, row) for corner, items in per_corner.items()}
+            typical = worsts.get("typical")
+            cells = [number(min(worsts.values())), number(typical) if typical is not None else "", number(max(worsts.values()))]
+        about = row.get("about", row["name"])
+        lines += [
+            f"   * - {about} ({row['name']})",
+            f"     - {limit_text(row)}",
+            *(f"     - {cell}" for cell in cells),
+            f"     - {row.get('unit', '')}",
+            f"     - {sources.get(row['name'], '')}",
+        ]
+    return lines
+
+
+# ---------------------------------------------------------------- per-corner figures
+
+
+def conversion_states(run):
+    """Gain of each path at 0 and +6 dBm LO, supply current and en-low current at each corner."""
+    table = {}
+    for corner in CORNERS:
+        folder = bench_dir(run, "conversion", corner)
+        entry = {}
+        for state in ("0dbm", "6dbm"):
+            data = read_table(os.path.join(folder, f"conversion_{state}.txt"), tran.COLUMNS)
+            idd, _ = tran.check_running(data, 2.44e9)
+            i_phasor, q_phasor = tran.outputs(data)
+            rf = tran.rf_phasor(data, 2.44e9 + tran.F_IF)
+            entry[state] = (mixer.gain_db(i_phasor, rf), mixer.gain_db(q_phasor, rf))
+            if state == "0dbm":
+                entry["idd_ma"] = idd
+        found = figures(os.path.join(folder, "post.log"))
+        entry["idd_off_ua"] = named(found, "idd_off_ua")[0]
+        entry["gain_source_db"] = min(named(found, "gain_source_db"))
+        table[corner] = entry
+    return table
+
+
+def band_balance(run):
+    """Gain imbalance and phase error at 2.40, 2.44 and 2.48 GHz at each corner."""
+    table = {}
+    for corner in CORNERS:
+        found = figures(os.path.join(bench_dir(run, "quadrature", corner), "post.log"))
+        gains = named(found, "imbalance_db")
+        phases = named(found, "imbalance_deg")
+        if len(gains) != 3 or len(phases) != 3:
+            raise MeasureError(f"quadrature at {corner}: expected three bands")
+        table[corner] = (gains, phases)
+    return table
+
+
+def compression_points(run):
+    """Output amplitude of each path at the compression bench's four levels, at each corner."""
+    table = {}
+    for corner in CORNERS:
+        folder = bench_dir(run, "compression", corner)
+        rows = []
+        for label, dbm in compression.LEVELS.items():
+            data = read_table(os.path.join(folder, f"compression_{label}.txt"), tran.COLUMNS)
+            tran.check_running(data, compression.F_LO, compression.WINDOW)
+            i_phasor, q_phasor = tran.outputs(data, compression.WINDOW)
+            rows.append((dbm, abs(i_phasor), abs(q_phasor)))
+        table[corner] = rows
+    return table
+
+
+def flicker_floors(run):
+    table = {}
+    for corner in CORNERS:
+        found = figures(os.path.join(bench_dir(run, "flicker", corner), "command.log"))
+        table[corner] = {
+            "floor_nv": max(named(found, "floor_i_nv") + named(found, "floor_q_nv")),
+            "corner_khz": max(named(found, "corner_khz")),
+        }
+    return table
+
+
+def model_fits(model_runs):
+    table = {}
+    for corner in CORNERS:
+        found = figures(os.path.join(model_runs, corner, "spec", "model", corner, "command.log"))
+        table[corner] = {key: value for key, value in found if key.startswith("fit_")}
+    return table
+
+
+def dsb_noise_figure(floor_nv, gain_source_db):
+    """DSB noise figure from the output white floor and the gain from the source's EMF.
+
+    Both sidebands of the 200 ohm source's noise at 290 K reach the output.
+    """
+    source = 2 * 4 * BOLTZMANN * T0 * SOURCE_OHMS * 10 ** (gain_source_db / 10)
+    return 10 * np.log10((floor_nv * 1e-9) ** 2 / source)
+
+
+def corner_table(states, floors, fits):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Supply current (mA)",
+        "     - Supply current, en low (uA)",
+        "     - Input capacitance per rf pin (fF)",
+        "     - Output white floor (nV/rtHz)",
+        "     - DSB noise figure, estimate (dB)",
+    ]
+    for corner in CORNERS:
+        state = states[corner]
+        floor = floors[corner]["floor_nv"]
+        lines += [
+            f"   * - {corner}",
+            f"     - {state['idd_ma']:.2f}",
+            f"     - {state['idd_off_ua']:.3f}",
+            f"     - {fits[corner]['fit_c_in_ff']:.0f}",
+            f"     - {floor:.1f}",
+            f"     - {dsb_noise_figure(floor, state['gain_source_db']):.1f}",
+        ]
+    return lines
+
+
+# ---------------------------------------------------------------- curves
+
+
+def caption(figure, text):
+    figure.text(0.01, 0.01, f"{text}. Drawn by {SCRIPT}.", fontsize=6.5, color="0.3", va="bottom")
+
+
+def small_figure():
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    figure.subplots_adjust(left=0.14, right=0.97, top=0.92, bottom=0.22)
+    axes.grid(True, color="0.88")
+    return figure, axes
+
+
+def read_curves(path):
+    """The curves bench's table: {'lo_gain_db': [(level, i, q)], 'rf_output_v': [...]}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["sweep", "level_dbm", "i", "q"]:
+            raise MeasureError(f"{path}: unexpected header {header}")
+        for line in handle:
+            words = line.split()
+            if len(words) != 4:
+                raise MeasureError(f"{path}: garbled line {line.strip()}")
+            values = tuple(float(word) for word in words[1:])
+            if not all(np.isfinite(values)):
+                raise MeasureError(f"{path}: not a finite number in {line.strip()}")
+            found.setdefault(words[0], []).append(values)
+    return found
+
+
+def plot_gain_vs_lo(path, model_curves, states, model_label, run_label_text):
+    figure, axes = small_figure()
+    rows = np.array(model_curves["lo_gain_db"])
+    axes.plot(rows[:, 0], rows[:, 1], color="C0", label="model, I, typical")
+    axes.plot(rows[:, 0], rows[:, 2], color="C0", linestyle="--", label="model, Q, typical")
+    for index, corner in enumerate(CORNERS):
+        gains = [np.mean(states[corner]["0dbm"]), np.mean(states[corner]["6dbm"])]
+        axes.plot([0, 6], gains, "o", color=f"C{index + 1}", markersize=4, label=f"transistors, {corner}")
+    axes.axhline(8, color="0.4", linewidth=0.8)
+    axes.set_xlabel("LO power (dBm, 100 ohm source)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Gain against LO power", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    caption(figure, f"Model: {model_label}. Transistors, extracted core: {run_label_text}")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_band_balance(path, balance, run_label_text):
+    figure, (gain_axes, phase_axes) = plt.subplots(1, 2, figsize=(5.2, 3.0), dpi=110)
+    figure.subplots_adjust(left=0.11, right=0.98, top=0.88, bottom=0.28, wspace=0.35)
+    band = [2.40, 2.44, 2.48]
+    for index, corner in enumerate(CORNERS):
+        gains, phases = balance[corner]
+        gain_axes.plot(band, gains, "o-", color=f"C{index}", markersize=3, label=corner)
+        phase_axes.plot(band, phases, "o-", color=f"C{index}", markersize=3)
+    gain_axes.set_ylabel("gain imbalance (dB)")
+    phase_axes.set_ylabel("phase error (deg)")
+    for axes in (gain_axes, phase_axes):
+        axes.set_xlabel("LO (GHz)")
+        axes.grid(True, color="0.88")
+    gain_axes.legend(fontsize=6)
+    figure.suptitle("I/Q balance across the band (limits 0.8 dB, 3 deg)", fontsize=9)
+    caption(figure, f"Transistors, extracted core: {run_label_text}")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_compression(path, points, model_curves, model_label, run_label_text):
+    figure, axes = small_figure()
+    rows = np.array(model_curves["rf_output_v"])
+    axes.plot(rows[:, 0], 20 * np.log10(rows[:, 1]), color="C0", label="model, I, typical")
+    small = rows[0]
+    axes.plot(rows[:, 0], 20 * np.log10(small[1]) + rows[:, 0] - small[0], color="0.5", linestyle=":", linewidth=0.8, label="linear")
+    for index, corner in enumerate(CORNERS):
+        data = np.array(points[corner])
+        axes.plot(data[:, 0], 20 * np.log10(data[:, 1]), "o", color=f"C{index + 1}", markersize=4, label=f"transistors, {corner}")
+    p1db = compression_point(list(rows[:, 0]), list(rows[:, 1]))
+    axes.axvline(p1db, color="C0", linewidth=0.6)
+    axes.set_xlabel("RF power (dBm available, 200 ohm source)")
+    axes.set_ylabel("I output at 20 MHz (dBV peak)")
+    axes.set_title(f"Compression, model P1dB {p1db:.1f} dBm at typical", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    caption(figure, f"Model: {model_label}. Transistors, extracted core: {run_label_text}")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------- main
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="a sign-off run folder of signoff/iqmixer.toml (build/signoff/iqmixer)")
+    parser.add_argument("model_runs", help="folder with one signoff sim of the model bench per corner, in CORNER/")
+    parser.add_argument("curves", help="the curves bench's run folder at typical")
+    parser.add_argument("out", help="folder for the generated table and pictures (doc/)")
+    args = parser.parse_args(argv)
+
+    signoff_label = run_label(args.run, "the signoff run")
+    model_label = run_label(args.model_runs, "signoff sim of the model bench")
+    curves_label = run_label(args.curves, "signoff sim of the curves bench")
+    kind = netlist_kind(os.path.join(bench_dir(args.run, "conversion", "typical"), "cells.spice"))
+    core = "extracted core" if kind == "extracted" else "schematic"
+
+    rows = spec_rows("signoff/iqmixer.toml")
+    values = read_values(os.path.join(args.run, "spec", "values.csv"))
+    values.update(model_values(args.model_runs))
+    sources = {row["name"]: f"transistors, {core}" for row in rows}
+    sources["model_gain"] = f"model against the transistors, {core}"
+    sources["model_gain_min"] = "model"
+
+    states = conversion_states(args.run)
+    balance = band_balance(args.run)
+    points = compression_points(args.run)
+    floors = flicker_floors(args.run)
+    fits = model_fits(args.model_runs)
+    model_curves = read_curves(os.path.join(args.curves, "curves.txt"))
+
+    page = [
+        f".. generated by {SCRIPT}; do not edit. Transistor figures: {signoff_label}, {core}.",
+        f"   Model figures: {model_label}. Curves of the model: {curves_label}.",
+        "",
+        "Figures of the specification",
+        "----------------------------",
+        "",
+        f"Transistor rows come from {signoff_label} with the {core}; the model rows",
+        f"from {model_label}. Min, Typ and Max are the worst value of each corner,",
+        "taken over the five corners; rows with mismatch seeds give their statistic at",
+        "the corner named.",
+        "",
+        *figure_table(rows, values, sources),
+        "",
+        "Figures at each corner",
+        "----------------------",
+        "",
+        f"Supply current with the LO at 0 dBm and RF at -40 dBm and with en low, from the",
+        f"conversion bench; the input capacitance per rf pin from the model's block run",
+        f"({model_label}); the white floor from the flicker bench ({signoff_label}), and the",
+        "DSB noise figure estimated from it with the gain from the source's EMF and the",
+        "200 ohm source at 290 K. The floor comes from .noise at frozen LO phases, so the",
+        "noise figure is an estimate.",
+        "",
+        *corner_table(states, floors, fits),
+        "",
+    ]
+    with open(os.path.join(args.out, "datasheet_figures.rst"), "w") as handle:
+        handle.write("\n".join(page))
+
+    plot_gain_vs_lo(os.path.join(args.out, "gain_vs_lo.png"), model_curves, states, curves_label, signoff_label)
+    plot_band_balance(os.path.join(args.out, "iq_balance.png"), balance, signoff_label)
+    plot_compression(os.path.join(args.out, "compression.png"), points, model_curves, curves_label, signoff_label)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"datasheet: {error}")
