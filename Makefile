@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Python with the klayout module, for the EXTBlock step of the layout
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run sim flicker-shift flicker-seeds test unit signoff layout layout-plot pending clean
+.PHONY: run sim flicker-shift flicker-seeds iip3 test unit signoff layout layout-plot pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -54,6 +54,23 @@ SEED_SIM = signoff sim $(CONFIG) flicker --samples $(SEEDS) -j 2
 flicker-seeds: $(VENV)/installed layout
 	for corner in $(SEED_CORNERS); do $(SEED_SIM) --corner $$corner --out build/flicker_seeds/$$corner || true; done
 	python3 -m meas.flicker seeds doc/flicker_seeds.rst $(SEEDS) "$(SEED_SIM)" $(foreach corner,$(SEED_CORNERS),$(corner)=build/flicker_seeds/$(corner))
+
+# Two-tone IIP3 of the model at every corner, two runs at a time, and the
+# same two tones on the transistors at typical, summed up in doc/iip3.rst and
+# doc/data/iip3.csv. The page is written whatever failed, and lists it; the
+# target then fails.
+IIP3_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+iip3: $(VENV)/installed layout
+	mkdir -p build/iip3 doc/data
+	status=0; \
+	signoff sim $(CONFIG) iip3 --corner $(subst $(space),$(comma),$(IIP3_CORNERS)) -j 2 --out build/iip3/model || status=$$?; \
+	/usr/bin/time -f %U -o build/iip3/transistors_cpu.txt \
+		signoff sim $(CONFIG) iip3_transistors --corner typical --out build/iip3/transistors || status=$$?; \
+	python3 -m meas.iip3_page build/iip3 doc/iip3.rst doc/data/iip3.csv $(IIP3_CORNERS) || status=$$?; \
+	exit $$status
 
 unit: $(VENV)/installed
 	python3 -m pytest -q tests
