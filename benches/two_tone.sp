@@ -19,7 +19,7 @@ ren en_source en 1k
 
 * The same tones and window as the model's two-tone deck. The levels start
 * at -30 dBm, where the products stand about 20 dB over the bins that no
-* low-order product reaches (35 and 40 MHz); at -35 dBm they would stand
+* low-order product reaches (35 and 40 MHz). At -35 dBm they would stand
 * about 5 dB over them. A run at reltol 1e-5 read the products at -30 dBm
 * within 0.3 dB of a run at the usual 1e-4.
 .control
