@@ -312,3 +312,44 @@ Of what was left, 0.08 dB came from the model's own run. At 0 dBm LO the
 model's tanh switches in a few ps, and steps of 10 ps lose part of the
 fundamental. The model's decks now step at 2 ps, within 0.005 dB of the
 equation (tests/test_model.py), and the error at typical is 0.03 dB.
+
+IIP3 of the model against the transistors
+-----------------------------------------
+
+``make iip3`` gives the model an IIP3 about 4 dB above the transistors' at
+typical (0.65 against -3.58 dBm at -30 dBm per tone, doc/iip3.rst), since
+the model's only third-order term is the transconductor's, fitted with the LO
+off. Three scratch runs at typical on the extracted core, at -25 dBm per
+tone, looked for the rest, and none of them found it.
+
+- With the LO running, the transconductors' drain currents carry their
+  products 49.8 dB below the tones, against 51.3 dB with the LO off. That is
+  1.5 dB more, where the output holds its products 43.4 dB below the tones.
+- The quads' own compression, with a single test current at the emitters up
+  to 560 uA and the LO running, amounts to products 56 dB below the tones at
+  this level, and their DC transfer to the outputs is linear to -101 dB.
+- The drain currents at the other frequencies that fold onto the 10 MHz
+  product (2.43 GHz, and 7.31 and 7.33 GHz through the third LO harmonic)
+  add at most 2.3 dB.
+
+The two tones beat at 5 MHz, and with it the output common mode moves by
+2.9 mV and the emitters' by 1.2 mV. A single tone has no beat, so a product
+made through that common mode would show in neither sweep. The model has no
+such path. The datasheet quotes the transistors' IIP3 at typical, and the
+model's IIP3 at the other corners with this margin stated.
+
+Gain against LO power in the model
+----------------------------------
+
+The transistors' gain falls by 0.15 dB from 0 to +6 dBm LO at typical, while
+a tanh of the LO at the bases can only rise (by 0.10 dB there). The quads
+alone do rise with the LO. With a test current at their emitters their
+conversion grows by 0.10 dB from 0 to +6 dBm, so the fall is elsewhere. A
+scratch run at typical with the drain currents sensed found it in the
+transconductors. The LO at +6 dBm swings the quad emitters, which are the
+drains, by 125 mV at twice the LO against 66 mV at 0 dBm, and the
+transconductance at the rf pins falls from 4.32 to 4.22 mS. The model lumps
+this into its switching function, tanh(v_b / v_s) / (1 + (v_b / v_c)^2),
+with v_c fitted at each corner to the transistors' gain at 0 and +6 dBm LO
+(2.68 V at typical). The model bench now runs the transistors at both LO
+levels.

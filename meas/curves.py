@@ -74,10 +74,12 @@ def write_curves(path, lo_rows, rf_rows):
 
 
 def main():
-    from .iip3 import fit_transconductor
+    from .iip3 import fit_sweep
 
     directory = run_dir()
-    params = fit_transconductor(directory, model.block_fit(directory))
+    params = model.block_fit(directory)
+    model.ngspice(directory, model.write_deck(directory, "gm3.sp"))
+    fit_sweep(directory, params)
     lo_rows, rf_rows, p1db = run_sweeps(directory, params)
     write_curves(os.path.join(directory, "curves.txt"), lo_rows, rf_rows)
     for level, i_gain, q_gain in lo_rows:

@@ -176,12 +176,47 @@ def scalar_of(found, group, key, count=1):
 # ---------------------------------------------------------------- fits
 
 
-def switching_fundamental(x, points=4096):
-    """b1(x): the fundamental's amplitude in tanh(x sin(theta)), from 0 to 4/pi."""
-    if not (np.isfinite(x) and x >= 0):
-        raise MeasureError(f"switching drive {x} is not a non-negative number")
+def switching_fundamental(x, ratio=0.0, points=4096):
+    """The fundamental's amplitude in tanh(x sin(theta)) / (1 + (ratio sin(theta))^2).
+
+    x is the LO peak over v_s and ratio the LO peak over v_c. Without
+    saturation (ratio 0) it rises from 0 to 4/pi.
+    """
+    if not (np.isfinite(x) and x >= 0 and np.isfinite(ratio) and ratio >= 0):
+        raise MeasureError(f"switching drive {x}, {ratio} is not two non-negative numbers")
     theta = (np.arange(points) + 0.5) * 2 * np.pi / points
-    return float(2 * np.mean(np.tanh(x * np.sin(theta)) * np.sin(theta)))
+    wave = np.tanh(x * np.sin(theta)) / (1 + (ratio * np.sin(theta)) ** 2)
+    return float(2 * np.mean(wave * np.sin(theta)))
+
+
+def saturation(amplitudes, v_s, rise):
+    """1 / v_c^2 that makes the switching's fundamental grow by `rise` from the
+    first LO amplitude to the second.
+
+    0 where the transistors' gain rises at least as tanh alone does, which the
+    caller reports.
+    """
+    low, high = amplitudes
+
+    def growth(u):
+        root = np.sqrt(u)
+        return switching_fundamental(high / v_s, high * root) / switching_fundamental(low / v_s, low * root)
+
+    if not (np.isfinite(rise) and rise > 0):
+        raise MeasureError(f"growth of the conversion with LO, {rise}, is not a positive number")
+    if growth(0.0) <= rise:
+        return 0.0
+    top = 1 / (0.25 * low) ** 2
+    if growth(top) > rise:
+        raise MeasureError(f"the conversion falls by {rise:.4f} with LO, more than saturation at v_c = {0.25 * low:.3g} V gives")
+    bottom = 0.0
+    for _ in range(80):
+        middle = (bottom + top) / 2
+        if growth(middle) > rise:
+            bottom = middle
+        else:
+            top = middle
+    return (bottom + top) / 2
 
 
 def fit_tanh(drive, output):
@@ -291,6 +326,28 @@ def quad_current(data, path, inj):
     return tone.phasor(time, drains, F_RF, *WINDOW) + 2 * (-1j) * inj
 
 
+def fit_saturation(low, high, params):
+    """v_c from the transistors' gain at 0 dBm (low) and +6 dBm (high) LO.
+
+    Most of the fall in gain at +6 dBm LO is the transconductors': the LO
+    swings the quad emitters, which are their drains, twice as far. The model
+    lumps it into the switching, so that its conversion falls from the first
+    LO amplitude at the bases to the second as the transistors' gain does.
+    """
+    inverse_squares = []
+    for index, (path, (_, _, base_p, base_n)) in enumerate(PATHS.items()):
+        amplitudes = []
+        for table in (low, high):
+            wave = table[f"v(xdut.{base_p})"] - table[f"v(xdut.{base_n})"]
+            amplitudes.append(abs(tone.phasor(table["time"], wave, F_LO, *WINDOW)))
+        rise = 10 ** ((gains(high)[index] - gains(low)[index]) / 20)
+        inverse_squares.append(saturation(amplitudes, params["v_s"], rise))
+        params[f"transistor_lo_delta_{path}_db"] = 20 * np.log10(rise)
+    inverse_square = float(np.mean(inverse_squares))
+    params["v_c"] = 1 / np.sqrt(inverse_square) if inverse_square > 0 else 1e3
+    return params
+
+
 def fit_switching(data, params, inj):
     """LO at the pins and bases, the LO input, and the share alpha of each path."""
     time = data["time"]
@@ -310,23 +367,23 @@ def fit_switching(data, params, inj):
     params["lo_pins_v"] = abs(v_lo)
     for path, (positive, negative, _, _) in PATHS.items():
         v_if = phasor(f"v({positive})", f"v({negative})", tran.F_IF)
-        drive = abs(bases[path]) / params["v_s"]
+        amplitude = abs(bases[path])
+        b1 = switching_fundamental(amplitude / params["v_s"], amplitude / params["v_c"])
         i_rf = quad_current(data, path, inj)
         # The quad passes alpha s i_rf of its differential emitter current
         # i_rf to the collectors, and half of that flows across the pair:
         # |v_if| = alpha (b1 / 2) (|i_rf| / 2) |z|, z the pair's impedance with
         # the VGA.
-        expected = switching_fundamental(drive) / 2 * abs(i_rf) / 2 * abs(params[f"z_vga_{path}"])
-        alpha = abs(v_if) / expected
+        alpha = abs(v_if) / (b1 / 2 * abs(i_rf) / 2 * abs(params[f"z_vga_{path}"]))
         if not ALPHA_RANGE[0] <= alpha <= ALPHA_RANGE[1]:
             raise MeasureError(f"alpha of the {path} path is {alpha:.3f}, outside {ALPHA_RANGE}")
         params[f"alpha_{path}"] = alpha
-        params[f"lo_{path}_v"] = abs(bases[path])
+        params[f"lo_{path}_v"] = amplitude
     return params
 
 
 MODEL_KEYS = (
-    "r_in", "c_in", "gm1", "gm3", "r_lo", "c_lo", "f_lo", "k_i", "k_q", "phase_q", "v_s",
+    "r_in", "c_in", "gm1", "gm3", "r_lo", "c_lo", "f_lo", "k_i", "k_q", "phase_q", "v_s", "v_c",
     "alpha_i", "alpha_q", "i_dc_i", "i_dc_q", "i_os_i", "i_os_q", "r_li", "r_lq", "c_li", "c_lq",
     "i_rest", "s_white_i", "s_white_q", "k_flicker_i", "k_flicker_q", "ef",
 )
@@ -385,8 +442,18 @@ def gain_figures(model, transistors):
     return lines + [("model_gain_db", min(model))]
 
 
+def reference_runs(directory):
+    """The transistors at 0 and +6 dBm LO, each shown running on both paths."""
+    ngspice(directory, write_deck(directory, "reference.sp"))
+    runs = []
+    for name in ("reference.txt", "reference_6dbm.txt"):
+        runs.append(read_table(os.path.join(directory, name), tran.COLUMNS))
+    return runs
+
+
 def block_fit(directory):
-    """Block runs and fits: every parameter that the gain needs."""
+    """Block runs and fits: every parameter that the gain needs, and the
+    transistors' runs at 0 and +6 dBm LO."""
     model_top(directory)
     text = ngspice(directory, write_deck(directory, "blocks.sp"))
     found = echoed(text)
@@ -395,37 +462,44 @@ def block_fit(directory):
         table = read_table(os.path.join(directory, f"switch_{path}.txt"), [f"v({positive})", f"v({negative})"])
         curves.append((table["v-sweep"], table[f"v({positive})"] - table[f"v({negative})"]))
     params = fit_blocks(found, curves)
+    references = reference_runs(directory)
+    fit_saturation(*references, params)
     ngspice(directory, write_deck(directory, "switching.sp"))
-    data = read_table(
+    table = read_table(
         os.path.join(directory, "switching.txt"),
         tran.COLUMNS + ["v(lo_p)", "v(lo_n)", "v(los_p)", "v(los_n)"] + DRAINS,
     )
-    tran_idd = tran.supply_ma(data, WINDOW)
-    require_running(tran_idd, tran.lo_amplitudes(data, F_LO, WINDOW), tran.load_drops(data, WINDOW))
-    return fit_switching(data, params, deck_param("switching.sp", "inj"))
+    require_running(tran.supply_ma(table, WINDOW), tran.lo_amplitudes(table, F_LO, WINDOW), tran.load_drops(table, WINDOW))
+    params["reference_gains"] = [gains(run) for run in references]
+    return fit_switching(table, params, deck_param("switching.sp", "inj"))
 
 
 def run_model(directory, params):
+    """The model's gain of each path at 0 dBm LO, and at +6 dBm."""
     compile_model(directory)
     with open(os.path.join(directory, "model_params.spice"), "w") as handle:
         handle.write("* generated by meas/model.py from the block runs of this folder\n")
         handle.write(model_card(params) + "\n")
     ngspice(directory, write_deck(directory, "model.sp"))
-    data = read_table(os.path.join(directory, "model.txt"), tran.OUTPUTS + tran.RF_PINS + ["v(lo_p)", "v(lo_n)", "i(vdd)", "v(vdd)"])
-    lo = abs(tone.phasor(data["time"], data["v(lo_p)"] - data["v(lo_n)"], F_LO, *WINDOW))
-    return gains(data, (params["k_i"] * lo, params["k_q"] * lo))
+    found = []
+    for name in ("model.txt", "model_6dbm.txt"):
+        data = read_table(os.path.join(directory, name), tran.OUTPUTS + tran.RF_PINS + ["v(lo_p)", "v(lo_n)", "i(vdd)", "v(vdd)"])
+        lo = abs(tone.phasor(data["time"], data["v(lo_p)"] - data["v(lo_n)"], F_LO, *WINDOW))
+        found.append(gains(data, (params["k_i"] * lo, params["k_q"] * lo)))
+    return found
 
 
 def main():
     directory = run_dir()
     params = block_fit(directory)
-    model = run_model(directory, params)
-    ngspice(directory, write_deck(directory, "reference.sp"))
-    data = read_table(os.path.join(directory, "reference.txt"), tran.COLUMNS)
-    transistors = gains(data)
+    model, strong = run_model(directory, params)
+    transistors, transistors_strong = params["reference_gains"]
     for name, value in gain_figures(model, transistors):
         report(name, value)
-    for key in ("gm1", "v_s", "alpha_i", "alpha_q", "k_i", "k_q", "phase_q", "r_li", "c_li", "c_in", "lo_i_v"):
+    for path, low, high, t_low, t_high in zip(PATHS, model, strong, transistors, transistors_strong):
+        report(f"model_lo_delta_{path}_db", high - low)
+        report(f"transistor_lo_delta_{path}_db", t_high - t_low)
+    for key in ("gm1", "v_s", "v_c", "alpha_i", "alpha_q", "k_i", "k_q", "phase_q", "r_li", "c_li", "c_in", "lo_i_v"):
         scale = {"gm1": 1e3, "c_li": 1e15, "c_in": 1e15}.get(key, 1)
         unit = {"gm1": "_ms", "c_li": "_ff", "c_in": "_ff"}.get(key, "")
         report(f"fit_{key}{unit}", params[key] * scale, 5)

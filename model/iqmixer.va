@@ -25,8 +25,11 @@ module iqmixer_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, i_p, i_n, q_p, q_n);
     parameter real k_i = 0;
     parameter real k_q = 0;
     parameter real phase_q = 90;
-    // switching: tanh(v_b / v_s)
+    // switching: tanh(v_b / v_s), falling as 1 / (1 + (v_b / v_c)^2)
+    // The fall stands for the transconductors' loss as a larger LO swings
+    // the quad emitters, their drains, further.
     parameter real v_s = 0.052 from (0:inf);
+    parameter real v_c = 1e3 from (0:inf);
     // share of the switched RF current that reaches the loads, each path
     parameter real alpha_i = 0;
     parameter real alpha_q = 0;
@@ -69,8 +72,8 @@ module iqmixer_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, i_p, i_n, q_p, q_n);
         v_bq = k_q * (cos(ph_q) * v_lo + sin(ph_q) * ddt(v_lo) / w_lo);
 
         // switching quads
-        s_i = tanh(v_bi / v_s);
-        s_q = tanh(v_bq / v_s);
+        s_i = tanh(v_bi / v_s) / (1 + (v_bi / v_c) * (v_bi / v_c));
+        s_q = tanh(v_bq / v_s) / (1 + (v_bq / v_c) * (v_bq / v_c));
         sw_i = 0.5 * (alpha_i * s_i * i_rf + i_os_i);
         sw_q = 0.5 * (alpha_q * s_q * i_rf + i_os_q);
 

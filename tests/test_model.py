@@ -13,8 +13,11 @@ VGA_R = 20e3
 VGA_C = 1e-12
 
 
-def b1_by_quadrature(x):
-    value, _ = integrate.quad(lambda theta: np.tanh(x * np.sin(theta)) * np.sin(theta), 0, 2 * np.pi, limit=200)
+def b1_by_quadrature(x, ratio=0.0):
+    def wave(theta):
+        return np.tanh(x * np.sin(theta)) / (1 + (ratio * np.sin(theta)) ** 2) * np.sin(theta)
+
+    value, _ = integrate.quad(wave, 0, 2 * np.pi, limit=200)
     return value / np.pi
 
 
@@ -23,6 +26,36 @@ def b1_by_quadrature(x):
 @pytest.mark.parametrize("x", [1e-3, 0.5, 1.0, 3.0, 6.4, 12.8])
 def test_switching_fundamental_matches_quadrature(x):
     assert model.switching_fundamental(x) == pytest.approx(b1_by_quadrature(x), rel=1e-6)
+
+
+@pytest.mark.parametrize("x, ratio", [(6.4, 0.12), (12.8, 0.25), (3.0, 1.0)])
+def test_saturated_switching_fundamental_matches_quadrature(x, ratio):
+    assert model.switching_fundamental(x, ratio) == pytest.approx(b1_by_quadrature(x, ratio), rel=1e-6)
+
+
+def growth(amplitudes, v_s, v_c):
+    low, high = amplitudes
+    return model.switching_fundamental(high / v_s, high / v_c) / model.switching_fundamental(low / v_s, low / v_c)
+
+
+@pytest.mark.parametrize("v_c", [1.5, 2.68, 6.0])
+def test_saturation_recovers_a_known_v_c(v_c):
+    amplitudes = (0.329, 0.659)
+    u = model.saturation(amplitudes, 0.062, growth(amplitudes, 0.062, v_c))
+    assert 1 / np.sqrt(u) == pytest.approx(v_c, rel=1e-5)
+
+
+def test_no_saturation_where_the_gain_rises_as_tanh_does_or_more():
+    amplitudes = (0.329, 0.659)
+    tanh_alone = growth(amplitudes, 0.062, np.inf)
+    assert model.saturation(amplitudes, 0.062, tanh_alone) == 0.0
+    assert model.saturation(amplitudes, 0.062, 1.01 * tanh_alone) == 0.0
+
+
+@pytest.mark.parametrize("rise", [np.nan, 0.0, 0.3])
+def test_saturation_refuses_nan_or_a_fall_it_cannot_make(rise):
+    with pytest.raises(MeasureError):
+        model.saturation((0.329, 0.659), 0.062, rise)
 
 
 def test_switching_fundamental_limits():
@@ -203,6 +236,7 @@ def switching_data(alpha_i, alpha_q, v_s=0.062, inj=50e-6, drain=0.0):
 
 def switching_params():
     params = model.fit_blocks(block_echo(), curves())
+    params["v_c"] = 1e3
     return params
 
 
@@ -309,7 +343,7 @@ def test_broken_model_source_fails_to_compile(tmp_path, monkeypatch):
 def known_params(alpha_q=0.96):
     return {
         "r_in": 12e3, "c_in": 438e-15, "gm1": 4.3e-3, "r_lo": 1e12, "c_lo": 1e-18,
-        "k_i": 0.6, "k_q": 0.6, "phase_q": -90.0, "v_s": 0.062, "alpha_i": 0.96, "alpha_q": alpha_q,
+        "k_i": 0.6, "k_q": 0.6, "phase_q": -90.0, "v_s": 0.062, "v_c": 1e3, "alpha_i": 0.96, "alpha_q": alpha_q,
         "i_dc_i": 0.49e-3, "i_dc_q": 0.49e-3, "i_os_i": 0.0, "i_os_q": 0.0,
         "r_li": 1480.0, "r_lq": 1480.0, "c_li": 206e-15, "c_lq": 206e-15, "i_rest": 0.15e-3,
     }
@@ -324,13 +358,16 @@ def run_known_model(tmp_path, monkeypatch, params):
 
 def test_model_gain_is_the_equation(tmp_path, monkeypatch):
     params = known_params()
-    gains = run_known_model(tmp_path, monkeypatch, params)
-    # LO pins open, so the 100 ohm source's whole 0.894 V reaches them
-    b1 = model.switching_fundamental(0.6 * np.sqrt(0.8) / 0.062)
+    params["v_c"] = 2.68
+    gains, strong = run_known_model(tmp_path, monkeypatch, params)
     z = abs(pair_impedance(1480.0, 206e-15, 20e6, vga=True))
-    expected = 20 * np.log10(0.96 * b1 / 2 * 4.3e-3 / 2 * z)
-    assert gains[0] == pytest.approx(expected, abs=0.02)
-    assert gains[1] == pytest.approx(expected, abs=0.02)
+    # LO pins open, so the 100 ohm source's whole EMF reaches them
+    for emf, found in ((np.sqrt(0.8), gains), (np.sqrt(0.8) * 10 ** (6 / 20), strong)):
+        amplitude = 0.6 * emf
+        b1 = model.switching_fundamental(amplitude / 0.062, amplitude / 2.68)
+        expected = 20 * np.log10(0.96 * b1 / 2 * 4.3e-3 / 2 * z)
+        assert found[0] == pytest.approx(expected, abs=0.02)
+        assert found[1] == pytest.approx(expected, abs=0.02)
 
 
 def test_model_with_a_dead_path_gives_no_gain(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-model: the Verilog-A model in the conversion fixture, 0 dBm LO and -40 dBm RF
+model: the Verilog-A model in the conversion fixture, 0 and +6 dBm LO and -40 dBm RF
 .include $SIGNOFF_HEADER
 * model_params.spice (written by meas/model.py) holds the fitted .model card.
 * The wrapper gives the model the transistor top's pins, so the fixture's xdut
@@ -29,5 +29,10 @@ set wr_singlescale
 set wr_vecnames
 tran 2p 100n 49n 2p
 wrdata model.txt all
+
+alterparam lo_dbm = 6
+reset
+tran 2p 100n 49n 2p
+wrdata model_6dbm.txt all
 .endc
 .end
