@@ -514,6 +514,13 @@ def main():
     report("instants", count, 0)
     report("signed_pairs", len(pairs), 0)
 
+    # flicker density of each output and both floors, in V^2/Hz
+    with open(os.path.join(directory, "flicker_spectrum.txt"), "w") as handle:
+        handle.write(" ".join(["frequency"] + [f"flicker_{output}" for output in OUTPUTS] + [f"floor_{output}" for output in OUTPUTS]) + "\n")
+        for index, value in enumerate(frequency):
+            densities = [psd[output][index] + bounded[output][index] for output in OUTPUTS] + [floors[output] for output in OUTPUTS]
+            handle.write(" ".join(f"{number:.10e}" for number in [value, *densities]) + "\n")
+
     listing = []
     for output, devices in flicker.items():
         for name, rows in devices.items():
