@@ -55,6 +55,19 @@ flicker-seeds: $(VENV)/installed layout
 	for corner in $(SEED_CORNERS); do $(SEED_SIM) --corner $$corner --out build/flicker_seeds/$$corner || true; done
 	python3 -m meas.flicker seeds doc/flicker_seeds.rst $(SEEDS) "$(SEED_SIM)" $(foreach corner,$(SEED_CORNERS),$(corner)=build/flicker_seeds/$(corner))
 
+# The model's baseband noise spectra, its noise fitted to the flicker estimate,
+# at every corner without mismatch and with 3 seeds, two runs at a time. The
+# summary goes to doc/noise_spectrum.rst and the typical spectra to
+# doc/data/noise_spectrum.csv. It lists every run that failed, then fails.
+.PHONY: noise-spectrum
+NOISE_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
+NOISE_SEEDS := 3
+NOISE_SIM = signoff sim $(CONFIG) noise_spectrum --corner $(NOISE_CORNERS) -j 2
+noise-spectrum: $(VENV)/installed layout
+	-$(NOISE_SIM) --samples 0 --out build/noise_spectrum/plain
+	-$(NOISE_SIM) --samples $(NOISE_SEEDS) --out build/noise_spectrum/mismatch
+	python3 -m meas.noise_spectrum summary doc/noise_spectrum.rst doc/data/noise_spectrum.csv $(NOISE_CORNERS) $(NOISE_SEEDS) build/noise_spectrum/plain build/noise_spectrum/mismatch "$(NOISE_SIM)"
+
 unit: $(VENV)/installed
 	python3 -m pytest -q tests
 
