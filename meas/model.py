@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy import optimize
 
 from . import mixer, tone, tran
 from .running import require_running
@@ -23,6 +24,9 @@ VA = os.path.join("model", "iqmixer.va")
 # Bounds that a physical fit stays inside; outside them the fit has failed.
 ALPHA_RANGE = (0.5, 1.05)
 V_S_RANGE = (0.02, 0.2)
+# Mismatch leaves a DC difference between a quad's bases, up to 32 mV in three
+# seeds at the five corners, which shifts its switching curve.
+SHIFT_RANGE = 0.1
 # functions that OpenVAF compiles but runs wrongly
 FORBIDDEN = ("cross", "timer", "transition", "idtmod", "absdelay")
 
@@ -185,37 +189,32 @@ def switching_fundamental(x, points=4096):
 
 
 def fit_tanh(drive, output):
-    """v_s of output = offset - a tanh(drive / v_s), by least squares.
+    """v_s of output = offset - a tanh((drive - shift) / v_s), by least squares.
 
-    For each v_s on a fine log grid, a and the offset are linear; the grid's
-    best point is refined by a golden-section search.
+    For each v_s on a fine log grid and each shift, a and the offset are
+    linear; the grid's best point is refined by a simplex search.
     """
     drive = np.asarray(drive, dtype=float)
     output = np.asarray(output, dtype=float)
     if drive.size < 5 or drive.shape != output.shape or not np.all(np.isfinite(output)):
         raise MeasureError("a switching curve needs five or more finite points")
 
-    def residual(v_s):
-        basis = np.column_stack([np.ones_like(drive), np.tanh(drive / v_s)])
+    def residual(v_s, shift):
+        basis = np.column_stack([np.ones_like(drive), np.tanh((drive - shift) / v_s)])
         coefficients, *_ = np.linalg.lstsq(basis, output, rcond=None)
         return float(np.sum((basis @ coefficients - output) ** 2)), coefficients
 
     grid = np.geomspace(V_S_RANGE[0], V_S_RANGE[1], 200)
-    errors = [residual(v)[0] for v in grid]
-    best = int(np.argmin(errors))
+    shifts = np.linspace(-SHIFT_RANGE, SHIFT_RANGE, 51)
+    errors = np.array([[residual(v, shift)[0] for v in grid] for shift in shifts])
+    row, best = np.unravel_index(np.argmin(errors), errors.shape)
     if best in (0, len(grid) - 1):
         raise MeasureError(f"switching curve fits best at the edge of {V_S_RANGE} V")
-    low, high = grid[best - 1], grid[best + 1]
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        a = high - ratio * (high - low)
-        b = low + ratio * (high - low)
-        if residual(a)[0] < residual(b)[0]:
-            high = b
-        else:
-            low = a
-    v_s = (low + high) / 2
-    error, (_, amplitude) = residual(v_s)
+    if row in (0, len(shifts) - 1):
+        raise MeasureError(f"switching curve fits best at a shift of {shifts[row]:+.2f} V, the edge of its range")
+    refined = optimize.minimize(lambda point: residual(*point)[0], [grid[best], shifts[row]], method="Nelder-Mead", options={"xatol": 1e-8, "fatol": 0.0})
+    v_s, shift = refined.x
+    error, (_, amplitude) = residual(v_s, shift)
     if abs(amplitude) == 0:
         raise MeasureError("the switching curve is flat: the quad does not switch")
     spread = np.sqrt(error / drive.size) / abs(amplitude)
