@@ -38,9 +38,9 @@ def positive(values, what):
 
 
 def rising(frequency, what):
-    frequency = positive(frequency, f"{what} frequency")
-    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{what}: frequencies must rise over two or more points")
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what}: frequencies must be positive and rise over two or more points")
     return frequency
 
 
