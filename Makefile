@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Python with the klayout module, for the EXTBlock step of the layout
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run sim datasheet flicker-shift flicker-seeds iip3 test unit signoff layout layout-plot pending clean
+.PHONY: run sim datasheet flicker-shift flicker-seeds iip3 noise-spectrum test unit signoff layout layout-plot pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -81,6 +81,18 @@ iip3: $(VENV)/installed layout
 		signoff sim $(CONFIG) iip3_transistors --corner typical --out build/iip3/transistors || status=$$?; \
 	python3 -m meas.iip3_page build/iip3 doc/iip3.rst doc/data/iip3.csv $(IIP3_CORNERS) || status=$$?; \
 	exit $$status
+
+# The model's baseband noise spectra, its noise fitted to the flicker estimate,
+# at every corner without mismatch and with 3 seeds, two runs at a time. The
+# summary goes to doc/noise_spectrum.rst and the typical spectra to
+# doc/data/noise_spectrum.csv. It lists every run that failed, then fails.
+NOISE_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
+NOISE_SEEDS := 3
+NOISE_SIM = signoff sim $(CONFIG) noise_spectrum --corner $(NOISE_CORNERS) -j 2
+noise-spectrum: $(VENV)/installed layout
+	-$(NOISE_SIM) --samples 0 --out build/noise_spectrum/plain
+	-$(NOISE_SIM) --samples $(NOISE_SEEDS) --out build/noise_spectrum/mismatch
+	python3 -m meas.noise_spectrum summary doc/noise_spectrum.rst doc/data/noise_spectrum.csv $(NOISE_CORNERS) $(NOISE_SEEDS) build/noise_spectrum/plain build/noise_spectrum/mismatch "$(NOISE_SIM)"
 
 unit: $(VENV)/installed
 	python3 -m pytest -q tests

@@ -24,8 +24,8 @@ def test_raw_file_with_spaces_in_names():
     assert names[3] == "onoise_n.x1.nr1_body 1/f noise"
     assert np.allclose(dict(vectors)["frequency"], [1e2, 1e6])
     amplitude, white = flickermath.split_devices(vectors)["n.x1.nr1"]
-    assert np.allclose(amplitude, [3e-8, 1e-10])
-    assert np.allclose(white, [16e-16, 4e-16])
+    assert np.allclose(amplitude, [3e-8, 1e-10], rtol=1e-9, atol=0)
+    assert np.allclose(white, [16e-16, 4e-16], rtol=1e-9, atol=0)
 
 
 def test_sources_that_do_not_add_up_fail():
@@ -55,7 +55,7 @@ def test_ngspice_raw_files_give_four_kt_r(tmp_path):
         assert set(devices) == {"r1", "r2"}
         for amplitude, white in devices.values():
             assert np.allclose(amplitude, 0.0)
-            assert np.allclose(np.sqrt(white), half, rtol=1e-6)
+            assert np.allclose(np.sqrt(white), half, rtol=1e-6, atol=0)
 
 
 def binary_raw(path, names, rows, points=None):
@@ -77,7 +77,7 @@ def test_binary_raw_file_reads_point_by_point(tmp_path):
     binary_raw(tmp_path / "case.raw", ["frequency", "onoise_a"], [[1e2, 3e-8], [1e6, 2e-9]])
     _, vectors = read_raw(str(tmp_path / "case.raw"))
     assert np.allclose(dict(vectors)["frequency"], [1e2, 1e6])
-    assert np.allclose(dict(vectors)["onoise_a"], [3e-8, 2e-9])
+    assert np.allclose(dict(vectors)["onoise_a"], [3e-8, 2e-9], rtol=1e-9, atol=0)
 
 
 @pytest.mark.parametrize("rows, points, message", [([[1e2, 3e-8], [1e6]], 2, "bytes for"), ([[1e2, np.nan]], 1, "finite")])
