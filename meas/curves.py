@@ -77,13 +77,21 @@ def main():
     from .iip3 import fit_sweep
 
     directory = run_dir()
-    params = model.block_fit(directory)
+    params = model.block_fit(directory, lo_fall=True)
     model.ngspice(directory, model.write_deck(directory, "gm3.sp"))
     fit_sweep(directory, params)
     lo_rows, rf_rows, p1db = run_sweeps(directory, params)
     write_curves(os.path.join(directory, "curves.txt"), lo_rows, rf_rows)
     for level, i_gain, q_gain in lo_rows:
         report(f"gain_lo_{tag(level)}_db", min(i_gain, q_gain))
+    gains_at = {row[0]: row[1:] for row in lo_rows}
+    if 0 not in gains_at or 6 not in gains_at:
+        raise MeasureError("the LO sweep has no 0 or no +6 dBm point")
+    low, high = params["reference_gains"]
+    for index, path in enumerate(model.PATHS):
+        report(f"model_lo_delta_{path}_db", gains_at[6][index] - gains_at[0][index])
+        report(f"transistor_lo_delta_{path}_db", high[index] - low[index])
+    report("fit_v_c", params["v_c"], 5)
     report("p1db_dbm", min(p1db), 2)
     report("fit_gm3", params["gm3"], 6)
 

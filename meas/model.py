@@ -443,18 +443,19 @@ def gain_figures(model, transistors):
     return lines + [("model_gain_db", min(model))]
 
 
-def reference_runs(directory):
-    """The transistors at 0 and +6 dBm LO, each shown running on both paths."""
-    ngspice(directory, write_deck(directory, "reference.sp"))
-    runs = []
-    for name in ("reference.txt", "reference_6dbm.txt"):
-        runs.append(read_table(os.path.join(directory, name), tran.COLUMNS))
-    return runs
+def reference_run(directory, deck, name):
+    """The transistors in the conversion fixture, shown running on both paths by gains()."""
+    ngspice(directory, write_deck(directory, deck))
+    return read_table(os.path.join(directory, name), tran.COLUMNS)
 
 
-def block_fit(directory):
-    """Block runs and fits: every parameter that the gain needs, and the
-    transistors' runs at 0 and +6 dBm LO."""
+def block_fit(directory, lo_fall=False):
+    """Block runs and fits: every parameter that the gain at 0 dBm LO needs,
+    and with lo_fall the transistors at +6 dBm LO for v_c too.
+
+    Without lo_fall v_c stays at 1 kV, so the switching is tanh alone; the
+    gain at 0 dBm LO is the same either way, since alpha is fitted after v_c.
+    """
     model_top(directory)
     text = ngspice(directory, write_deck(directory, "blocks.sp"))
     found = echoed(text)
@@ -463,15 +464,18 @@ def block_fit(directory):
         table = read_table(os.path.join(directory, f"switch_{path}.txt"), [f"v({positive})", f"v({negative})"])
         curves.append((table["v-sweep"], table[f"v({positive})"] - table[f"v({negative})"]))
     params = fit_blocks(found, curves)
-    references = reference_runs(directory)
-    fit_saturation(*references, params)
+    references = [reference_run(directory, "reference.sp", "reference.txt")]
+    params["v_c"] = 1e3
+    if lo_fall:
+        references.append(reference_run(directory, "reference_6dbm.sp", "reference_6dbm.txt"))
+        fit_saturation(*references, params)
+    params["reference_gains"] = [gains(run) for run in references]
     ngspice(directory, write_deck(directory, "switching.sp"))
     table = read_table(
         os.path.join(directory, "switching.txt"),
         tran.COLUMNS + ["v(lo_p)", "v(lo_n)", "v(los_p)", "v(los_n)"] + DRAINS,
     )
     require_running(tran.supply_ma(table, WINDOW), tran.lo_amplitudes(table, F_LO, WINDOW), tran.load_drops(table, WINDOW))
-    params["reference_gains"] = [gains(run) for run in references]
     return fit_switching(table, params, deck_param("switching.sp", "inj"))
 
 
@@ -493,14 +497,10 @@ def run_model(directory, params):
 def main():
     directory = run_dir()
     params = block_fit(directory)
-    model, strong = run_model(directory, params)
-    transistors, transistors_strong = params["reference_gains"]
-    for name, value in gain_figures(model, transistors):
+    model, _ = run_model(directory, params)
+    for name, value in gain_figures(model, params["reference_gains"][0]):
         report(name, value)
-    for path, low, high, t_low, t_high in zip(PATHS, model, strong, transistors, transistors_strong):
-        report(f"model_lo_delta_{path}_db", high - low)
-        report(f"transistor_lo_delta_{path}_db", t_high - t_low)
-    for key in ("gm1", "v_s", "v_c", "alpha_i", "alpha_q", "k_i", "k_q", "phase_q", "r_li", "c_li", "c_in", "lo_i_v"):
+    for key in ("gm1", "v_s", "alpha_i", "alpha_q", "k_i", "k_q", "phase_q", "r_li", "c_li", "c_in", "lo_i_v"):
         scale = {"gm1": 1e3, "c_li": 1e15, "c_in": 1e15}.get(key, 1)
         unit = {"gm1": "_ms", "c_li": "_ff", "c_in": "_ff"}.get(key, "")
         report(f"fit_{key}{unit}", params[key] * scale, 5)

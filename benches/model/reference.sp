@@ -1,6 +1,6 @@
-model: the transistors' conversion at 0 and +6 dBm LO and -40 dBm RF, 20 MHz offset
-* The same mixer, fixture and levels as the conversion bench's runs at 0 and
-* +6 dBm LO, over one period of the 20 MHz output after the same 49 ns.
+model: the transistors' conversion at 0 dBm LO and -40 dBm RF, 20 MHz offset
+* The same mixer, fixture and levels as the conversion bench's 0 dBm run,
+* over one period of the 20 MHz output after the same 49 ns.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param f_lo = 2.44g
@@ -24,10 +24,5 @@ set wr_singlescale
 set wr_vecnames
 tran 10p 100n 49n 10p
 wrdata reference.txt all
-
-alterparam lo_dbm = 6
-reset
-tran 10p 100n 49n 10p
-wrdata reference_6dbm.txt all
 .endc
 .end

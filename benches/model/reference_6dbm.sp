@@ -1,0 +1,30 @@
+model: the transistors' conversion at +6 dBm LO and -40 dBm RF, 20 MHz offset
+* The same mixer, fixture and levels as the conversion bench's +6 dBm run,
+* over one period of the 20 MHz output after the same 49 ns. The model's fall
+* in gain with LO power is fitted to it, and the model bench, which holds the
+* gain at 0 dBm only, leaves it out.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param f_lo = 2.44g
+.param f_rf = 2.46g
+.param lo_dbm = 6
+.param rf_dbm = -40
+.param rf_on = 1
+.param lo_on = 1
+.include $ROOT/circuits/iqmixer.spice
+.include $ROOT/benches/common/fixture.spice
+
+vdd vdd 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source en 1k
+
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) i(vdd) v(vdd)
+.save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 100n 49n 10p
+wrdata reference_6dbm.txt all
+.endc
+.end

@@ -12,6 +12,11 @@ the quad bases is taken from the collectors themselves, 0.1 V below their
 sensed common mode, so the quads keep their collector-emitter voltage in every
 state, power-up and the en edges included.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the page to design
+a receive channel from. It holds the ports and operating conditions, every
+figure of the specification over the corners with its source and run, the
+main curves, the Verilog-A model and what was not run or not met.
+
 ```
      lo_p lo_n                                  vdd
         |  |                                     |
@@ -30,15 +35,19 @@ state, power-up and the en edges included.
 
 ## Results
 
-The figures come from two kinds of run on 2026-12-22, and every one says
-which. The extracted-core columns are the CI run of commit e69587d
-(`bash .ci/run` in a fresh clone, `signoff run` of both configurations, five
-corners, the mismatch seeds that the rows ask for). There the whole mixer is
-simulated with the drawn core from its extraction and the other blocks as
-schematics. The schematic column is `signoff sim ... --corner typical
---samples 0 --schematic` of each bench, with every block as its schematic (the
-core without the estimated wire loads that it lost once drawn). The worst
-column is the worst over the five corners, with its corner.
+The figures come from three kinds of run on 2026-12-22, and every one says
+which. The extracted-core columns of the transistor rows are the CI run of
+commit 3eefa01 (`bash .ci/run` in a fresh clone, `signoff run` of both
+configurations, five corners, the mismatch seeds that the rows ask for), which
+gave the same figures as that of e69587d. There the whole mixer is simulated
+with the drawn core from its extraction and the other blocks as schematics.
+The schematic column is `signoff sim ... --corner typical --samples 0
+--schematic` of each bench, with every block as its schematic (the core
+without the estimated wire loads that it lost once drawn). The model rows come
+from `signoff sim` of the model bench at each corner, the model fitted from
+block runs of the extracted core (`make datasheet`, commit named in
+doc/datasheet_figures.rst). The worst column is the worst over the five
+corners, with its corner.
 
 | Row | Limit | Schematic, typical | Extracted core, typical | Extracted core, worst | Bench |
 |---|---|---|---|---|---|
@@ -56,7 +65,8 @@ column is the worst over the five corners, with its corner.
 | Collector-emitter voltage of every npn13G2 over supply ramps and en edges (vce_startup) | at most 1.4 V | 1.063 V | 1.005 V | 1.089 V (slow_cold) | startup |
 | Input 1 dB compression point (stretch) | -18 dBm or better | -11.04 dBm | -11.35 dBm | -13.36 dBm (slow_cold) | compression |
 | Start-up after a supply ramp or an en edge | at most 1000 ns | 597 ns | 597 ns | 751 ns (slow_hot) | startup |
-| Model gain against the transistors | within 0.5 dB | not built | not built | | model |
+| Model gain against the transistors (model_gain) | within 0.5 dB | not run | 0.026 dB | 0.066 dB (slow_cold) | model |
+| Model gain, lower path (own row model_gain_min) | at least 8 dB | not run | 10.50 dB | 10.21 dB (slow_hot) | model |
 
 The core's own configuration, signoff/mixer_core.toml, passed in the same CI
 run: zero DRC errors, an LVS match, and its vce row at 0.951 V (fast_cold) over
@@ -91,8 +101,9 @@ in `doc/design_review.rst`.
 ## Setup and the two commands
 
 The project needs these tools, which are on the chip machines of this
-workplace: `signoff` (the sign-off command), ngspice 45, the IHP SG13G2 PDK
-0.3.0 under `$PDK_ROOT`, GNU make and Python 3 with venv. `signoff` judges
+workplace: `signoff` (the sign-off command), ngspice 45, OpenVAF (for the
+Verilog-A model), the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT`, GNU make and
+Python 3 with venv. `signoff` judges
 every figure against the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. While rows are still open it ends with
 `SIGNOFF OPEN`, and the open rows are listed in `signoff/pending`.
@@ -124,21 +135,16 @@ agree within 0.5 dB. `make flicker-seeds` runs the flicker bench over 20
 mismatch seeds at typical and at slow_hot and writes the results to
 `doc/flicker_seeds.rst`.
 
-## Ports
+The records too long for CI run the model, and each writes its page with the
+run that made it and every run that failed:
 
-| Pin | Direction | Description |
-|---|---|---|
-| vdd | supply | 2.375 to 2.625 V |
-| vss | supply | ground and substrate |
-| en | input | enable, high is on, CMOS level referred to vdd |
-| rf_p, rf_n | input | RF, 2.40 to 2.48 GHz, from 200 ohm differential with 150 fF per side, AC-coupled on chip |
-| lo_p, lo_n | input | LO sine from 100 ohm differential, 0 dBm available, AC-coupled on chip |
-| i_p, i_n | output | I baseband, differential, into the VGA (20 kohm across the pair, 1 pF per pin) |
-| q_p, q_n | output | Q baseband, the same |
+| Command | What it runs | Page | CPU |
+|---|---|---|---|
+| `make iip3` | two-tone IIP3 of the model at each corner, and the same two tones on the transistors at typical | doc/iip3.rst | about 17 CPU-minutes, of which 333 s the transistor run |
+| `make noise-spectrum` | the model's output noise from 10 Hz to 100 MHz at each corner, nominal and 3 mismatch seeds, fitted to the flicker estimate | doc/noise_spectrum.rst | about 40 CPU-minutes |
+| `make datasheet` | the model bench at each corner and the model's sweeps of LO power and RF level at typical, then the datasheet's tables and pictures over the sign-off run in `SIGNOFF_RUN` | doc/datasheet_figures.rst | about 8 CPU-minutes |
 
-The Q quad's LO lags the I quad's by 90 degrees. For an RF tone above the LO
-the Q output leads the I output, and the wanted tone sits at minus the offset
-frequency in I + jQ.
+The ports, operating conditions and pin loads are in the datasheet.
 
 ## Blocks
 
@@ -212,9 +218,12 @@ User CPU time of one run of each bench at the typical corner, without
 mismatch, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 on
 this 8-core machine, with the other benches of the table running beside it.
 The CI column multiplies it by the runs that CI makes of the bench (corners,
-mismatch seeds and the planted fault's reruns). With the unit tests (1.2
-CPU-minutes) these come to about the 62.5 CPU-minutes that the CI run took. The column before is the landed CI run
-before the core was drawn, summed over its corners and seeds.
+mismatch seeds and the planted fault's reruns). With the unit tests (about 2
+CPU-minutes) these come to about 85 CPU-minutes; the CI run of 3eefa01,
+before the model bench, took 70.1. The column before is the landed CI run
+before the core was drawn, summed over its corners and seeds. The model bench
+took 59 s at typical alone and 73 to 108 s at the other corners with another
+run beside it.
 
 | Bench | What it runs | Extracted core, typical | Schematic, typical | Runs in CI | CI, CPU-minutes | Before, CPU-minutes |
 |---|---|---|---|---|---|---|
@@ -226,6 +235,7 @@ before the core was drawn, summed over its corners and seeds.
 | startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 24 s | 17 s | 10 (5 for the fault) | 4.0 | 7 |
 | compression | 70 ns at each of -40, -16, -12 and -8 dBm | 70 s | 54 s | 5 | 5.8 | 43 |
 | flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 128 s | 22 s | 10 (5 seeds at slow_hot) | about 21 | 71 |
+| model | block runs with the LO off (operating point, DC sweeps, AC), 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model | 59 s | | 10 (5 for the fault) | about 13 | |
 | conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low | 36 s | | 5 | 3.0 | |
 | ptat_ref | block bench: ramps, en edges and load steps | 8 s | | 0 | | |
 | lo_ppf | block bench: the filter into both quads | 11 s | | 0 | | |
