@@ -222,8 +222,7 @@ mismatch seeds and the planted fault's reruns). With the unit tests (about 2
 CPU-minutes) these come to about 85 CPU-minutes; the CI run of 3eefa01,
 before the model bench, took 70.1. The column before is the landed CI run
 before the core was drawn, summed over its corners and seeds. The model bench
-took 59 s at typical alone and 73 to 108 s at the other corners with another
-run beside it.
+took 72 s at typical with nothing beside it.
 
 | Bench | What it runs | Extracted core, typical | Schematic, typical | Runs in CI | CI, CPU-minutes | Before, CPU-minutes |
 |---|---|---|---|---|---|---|
@@ -235,7 +234,7 @@ run beside it.
 | startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 24 s | 17 s | 10 (5 for the fault) | 4.0 | 7 |
 | compression | 70 ns at each of -40, -16, -12 and -8 dBm | 70 s | 54 s | 5 | 5.8 | 43 |
 | flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 128 s | 22 s | 10 (5 seeds at slow_hot) | about 21 | 71 |
-| model | block runs with the LO off (operating point, DC sweeps, AC), 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model | 59 s | | 10 (5 for the fault) | about 13 | |
+| model | block runs with the LO off (operating point, DC sweeps, AC), 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model at 0 and +6 dBm LO | 72 s | | 10 (5 for the fault) | about 15 | |
 | conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low | 36 s | | 5 | 3.0 | |
 | ptat_ref | block bench: ramps, en edges and load steps | 8 s | | 0 | | |
 | lo_ppf | block bench: the filter into both quads | 11 s | | 0 | | |
