@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 from . import compression, mixer, tone, tran  # noqa: E402
 from .netlist import netlist_kind  # noqa: E402
 from .settle import compression_point  # noqa: E402
-from .waveform import MeasureError, read_table  # noqa: E402
+from .waveform import MeasureError, log_figures, read_table  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 SCRIPT = "meas/datasheet.py"
@@ -56,27 +56,8 @@ def run_label(folder, what):
     return f"{what} of commit {commit} on {day}"
 
 
-def figures(path):
-    """'name = value' lines of a log, in order."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    found = []
-    with open(path) as handle:
-        for line in handle:
-            parts = line.split(" = ")
-            if len(parts) == 2 and parts[0].strip().replace("_", "").isalnum():
-                try:
-                    value = float(parts[1])
-                except ValueError:
-                    continue
-                if not np.isfinite(value):
-                    raise MeasureError(f"{path}: {line.strip()} is not a finite number")
-                found.append((parts[0].strip(), value))
-    return found
-
-
 def named(found, name):
-    values = [value for key, value in found if key == name]
+    values = found.get(name, [])
     if not values:
         raise MeasureError(f"no figure {name}")
     return values
@@ -122,7 +103,7 @@ def model_values(model_runs):
     found = {"model_gain": [], "model_gain_min": []}
     for corner in CORNERS:
         log = os.path.join(model_runs, corner, "spec", "model", corner, "command.log")
-        lines = figures(log)
+        lines = log_figures(log)
         found["model_gain"] += [(corner, value) for value in named(lines, "gain_error_db")]
         found["model_gain_min"] += [(corner, value) for value in named(lines, "model_gain_db")]
     return found
@@ -210,9 +191,9 @@ def conversion_states(run):
             entry[state] = (mixer.gain_db(i_phasor, rf), mixer.gain_db(q_phasor, rf))
             if state == "0dbm":
                 entry["idd_ma"] = idd
-        found = figures(os.path.join(folder, "post.log"))
+        found = log_figures(os.path.join(folder, "post.log"))
         entry["gain_source_db"] = min(named(found, "gain_source_db"))
-        startup = figures(os.path.join(bench_dir(run, "startup", corner), "post.log"))
+        startup = log_figures(os.path.join(bench_dir(run, "startup", corner), "post.log"))
         entry["idd_off_ua"] = named(startup, "idd_en_low_ua")[0]
         table[corner] = entry
     return table
@@ -222,7 +203,7 @@ def band_balance(run):
     """Gain imbalance and phase error at 2.40, 2.44 and 2.48 GHz at each corner."""
     table = {}
     for corner in CORNERS:
-        found = figures(os.path.join(bench_dir(run, "quadrature", corner), "post.log"))
+        found = log_figures(os.path.join(bench_dir(run, "quadrature", corner), "post.log"))
         gains = named(found, "imbalance_db")
         phases = named(found, "imbalance_deg")
         if len(gains) != 3 or len(phases) != 3:
@@ -249,7 +230,7 @@ def compression_points(run):
 def flicker_floors(run):
     table = {}
     for corner in CORNERS:
-        found = figures(os.path.join(bench_dir(run, "flicker", corner), "command.log"))
+        found = log_figures(os.path.join(bench_dir(run, "flicker", corner), "command.log"))
         table[corner] = {
             "floor_nv": max(named(found, "floor_i_nv") + named(found, "floor_q_nv")),
             "corner_khz": max(named(found, "corner_khz")),
@@ -260,8 +241,8 @@ def flicker_floors(run):
 def model_fits(model_runs):
     table = {}
     for corner in CORNERS:
-        found = figures(os.path.join(model_runs, corner, "spec", "model", corner, "command.log"))
-        table[corner] = {key: value for key, value in found if key.startswith("fit_")}
+        found = log_figures(os.path.join(model_runs, corner, "spec", "model", corner, "command.log"))
+        table[corner] = {key: values[0] for key, values in found.items() if key.startswith("fit_")}
     return table
 
 

@@ -12,7 +12,7 @@ from . import flickermath, tone
 from .netlist import leaf_instances, netlist_kind
 from .rawfile import read_raw
 from .running import require_running
-from .waveform import MeasureError, read_table, report, run_dir
+from .waveform import NUMBER, MeasureError, log_figures, one_figure, read_table, report, run_dir
 
 F_LO = 2.44e9
 PERIOD = 1 / F_LO
@@ -43,7 +43,6 @@ SIGN_PROBE = "sgn"
 EXCLUDED = ("rvga",)
 # the RF source's own resistors in the bench
 SOURCE = ("rrf_p", "rrf_n")
-NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
 
 
 def environment(name):
@@ -536,21 +535,7 @@ def main():
 
 def figures(folder):
     """Figures that one run of the bench printed, from its command.log: name to list of values."""
-    path = os.path.join(folder, "command.log")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    found = {}
-    with open(path) as handle:
-        for name, value in re.findall(r"^(\w+) = " + NUMBER + "$", handle.read(), re.MULTILINE):
-            found.setdefault(name, []).append(float(value))
-    return found
-
-
-def one_figure(found, name, folder):
-    values = found.get(name, [])
-    if len(values) != 1:
-        raise MeasureError(f"{folder}: {name} printed {len(values)} times, once expected")
-    return values[0]
+    return log_figures(os.path.join(folder, "command.log"))
 
 
 def compare_shift(plain, shifted, most_db=0.5):

@@ -3,15 +3,14 @@
 import csv
 import datetime
 import os
-import re
 import subprocess
 import sys
 
 from . import iip3
 from .netlist import netlist_kind
-from .waveform import MeasureError
+from .flicker import last_line
+from .waveform import MeasureError, log_figures, one_figure
 
-NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
 MODEL_FIGURES = [f"iip3_{path}_{side}_dbm" for path in iip3.PATHS for side in iip3.SIDES]
 SLOPES = [f"im3_slope_{path}_{side}" for path in iip3.PATHS for side in iip3.SIDES]
 CSV_COLUMNS = ["source", "corner", "path", "input_dbm", "fundamental_dbv", "im3_dbv", "iip3_dbm"]
@@ -19,32 +18,6 @@ NETLISTS = {
     "schematic": "the schematic of every block",
     "extracted core": "the extracted core and the other blocks as schematics",
 }
-
-
-def figures(path):
-    """Figures printed into a run's log: name to list of values."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    found = {}
-    with open(path) as handle:
-        for name, value in re.findall(r"^(\w+) = " + NUMBER + "$", handle.read(), re.MULTILINE):
-            found.setdefault(name, []).append(float(value))
-    return found
-
-
-def one(found, name, where):
-    values = found.get(name, [])
-    if len(values) != 1:
-        raise MeasureError(f"{where}: {name} printed {len(values)} times, once expected")
-    return values[0]
-
-
-def last_line(path):
-    if not os.path.isfile(path):
-        return ""
-    with open(path) as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    return lines[-1] if lines else ""
 
 
 def read_levels(path):
@@ -73,8 +46,8 @@ def model_run(folder):
     """Figures, levels and netlist of one corner of the iip3 bench; MeasureError if it has none."""
     log = os.path.join(folder, "command.log")
     try:
-        found = figures(log)
-        run = {name: one(found, name, log) for name in MODEL_FIGURES + SLOPES + ["fit_gm3_ma_per_v3"]}
+        found = log_figures(log)
+        run = {name: one_figure(found, name, log) for name in MODEL_FIGURES + SLOPES + ["fit_gm3_ma_per_v3"]}
     except MeasureError as error:
         raise MeasureError(last_line(log) or str(error)) from None
     run["levels"] = read_levels(os.path.join(folder, "levels.csv"))
@@ -86,11 +59,11 @@ def transistor_run(folder):
     """Levels and netlist of the transistors' two tones, with every level's intercept printed."""
     log = os.path.join(folder, "post.log")
     try:
-        found = figures(log)
+        found = log_figures(log)
         for path in iip3.PATHS:
             for side in iip3.SIDES:
                 for level in iip3.TRANSISTOR_LEVELS.values():
-                    one(found, f"iip3_{path}_{side}_m{-level:g}_dbm", log)
+                    one_figure(found, f"iip3_{path}_{side}_m{-level:g}_dbm", log)
     except MeasureError as error:
         # with no post.log the deck itself failed, and run.log says why
         reason = last_line(log) or last_line(os.path.join(folder, "run.log"))

@@ -1,8 +1,11 @@
 """Waveform tables written by ngspice's wrdata."""
 
 import os
+import re
 
 import numpy as np
+
+NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
 
 
 class MeasureError(Exception):
@@ -90,3 +93,21 @@ def report(name, value, digits=4):
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not a finite number ({value})")
     print(f"{name} = {value:.{digits}f}")
+
+
+def log_figures(path):
+    """The 'name = number' lines that a run printed into a log: name to list of values."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for name, value in re.findall(r"^(\w+) = " + NUMBER + "$", handle.read(), re.MULTILINE):
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def one_figure(found, name, where):
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise MeasureError(f"{where}: {name} printed {len(values)} times, once expected")
+    return values[0]

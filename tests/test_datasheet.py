@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import datasheet
-from meas.waveform import MeasureError
+from meas.waveform import MeasureError, log_figures
 
 FOUR_K_T0_R = 4 * 1.380649e-23 * 290.0 * 200.0
 
@@ -42,18 +42,20 @@ def test_figure_table_says_not_run():
     assert any("not run" in line for line in lines)
 
 
-def test_figures_parse_and_refuse_nan(tmp_path):
+def test_figures_parse_and_a_nan_figure_is_missing(tmp_path):
     log = tmp_path / "post.log"
-    log.write_text("gain_db = 10.5\nnote: 3 = 4\nimbalance_db = 0.004\n")
-    assert datasheet.figures(str(log)) == [("gain_db", 10.5), ("imbalance_db", 0.004)]
+    log.write_text("gain_db = 10.5\nnote: 3 = 4\nimbalance_db = 0.004\nimbalance_db = 0.005\n")
+    found = log_figures(str(log))
+    assert datasheet.named(found, "imbalance_db") == [0.004, 0.005]
+    assert datasheet.named(found, "gain_db") == [10.5]
     log.write_text("gain_db = nan\n")
-    with pytest.raises(MeasureError, match="finite"):
-        datasheet.figures(str(log))
+    with pytest.raises(MeasureError, match="no figure gain_db"):
+        datasheet.named(log_figures(str(log)), "gain_db")
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        datasheet.figures(str(tmp_path / "absent.log"))
+        log_figures(str(tmp_path / "absent.log"))
 
 
 def test_curves_table_refuses_garbled_or_nan(tmp_path):

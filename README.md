@@ -125,9 +125,11 @@ Both commands create `build/venv` and install the Python packages of
 since every bench simulates its extraction. Magic and KLayout are needed for
 that step. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, patch, python3-venv) and then runs
-`make test`. The CI run of commit e69587d took 62.5 CPU-minutes (3747 s user
-and 34 s system, `/usr/bin/time` around `bash .ci/run`) and 10 min 47 s on
-this 8-core machine, with an empty HOME in a fresh clone.
+`make test`. The CI run of commit 3eefa01, before the model bench, took 70.1
+CPU-minutes (4173 s user and 36 s system, `/usr/bin/time` around
+`bash .ci/run`) and 11 min 48 s on this 8-core machine, with an empty HOME in
+a fresh clone. The model bench adds about 15 CPU-minutes, its fault run
+included.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` runs the flicker estimate at typical with its frozen
 instants as they are and moved by half a step, and fails unless the corners
@@ -140,9 +142,9 @@ run that made it and every run that failed:
 
 | Command | What it runs | Page | CPU |
 |---|---|---|---|
-| `make iip3` | two-tone IIP3 of the model at each corner, and the same two tones on the transistors at typical | doc/iip3.rst | about 17 CPU-minutes, of which 333 s the transistor run |
-| `make noise-spectrum` | the model's output noise from 10 Hz to 100 MHz at each corner, nominal and 3 mismatch seeds, fitted to the flicker estimate | doc/noise_spectrum.rst | about 40 CPU-minutes |
-| `make datasheet` | the model bench at each corner and the model's sweeps of LO power and RF level at typical, then the datasheet's tables and pictures over the sign-off run in `SIGNOFF_RUN` | doc/datasheet_figures.rst | about 8 CPU-minutes |
+| `make iip3` | two-tone IIP3 of the model at each corner, and the same two tones on the transistors at typical | doc/iip3.rst | 21 CPU-minutes, of which 319 s the transistor run |
+| `make noise-spectrum` | the model's output noise from 10 Hz to 100 MHz at each corner, nominal and 3 mismatch seeds, fitted to the flicker estimate | doc/noise_spectrum.rst | 54 CPU-minutes |
+| `make datasheet` | the model bench at each corner and the model's sweeps of LO power and RF level at typical, then the datasheet's tables and pictures over the sign-off run in `SIGNOFF_RUN` | doc/datasheet_figures.rst | 9 CPU-minutes |
 
 The ports, operating conditions and pin loads are in the datasheet.
 
@@ -247,6 +249,37 @@ several times the schematic's, because the extraction gives each rppd body a
 net of its own and adds the core's 40 dummies. The block benches are for
 `signoff sim` only, and no row uses them.
 
+## The Verilog-A model
+
+`model/iqmixer.va` is a behavioural model of the whole mixer for the receive
+channel's design and for the records too long for the transistors. It holds a
+transconductor with a third-order term, a tanh switching function of the LO at
+the quad bases, the loads as R and C, I/Q gain and phase imbalance through the
+LO at each quad, the output offset, and white and flicker noise across each
+output pair. OpenVAF compiles it, and it uses only continuous-time functions,
+so its Q LO is made with ddt and is in quadrature at 2.44 GHz alone.
+
+The model bench (`meas/model.py`) fits it at each corner from block runs of
+the transistors with the core extracted. With the LO off and the quad bases
+held by DC sources, it takes the operating point, a DC sweep of each quad's
+bases for the tanh, and AC runs of the rf pins, the transconductors' drain
+currents and the output pairs. A 100 ns run with the LO at 0 dBm and a test
+current at the quad emitters then gives the LO at the bases and the share of
+the RF current that reaches the loads. The bench compiles the model, runs it
+in the conversion fixture and prints its gain against that of a 100 ns run of
+the transistors, which the row model_gain holds within 0.5 dB. A fit outside
+its physical bounds, a failed compile or a failed run stops the bench. The
+first fit missed by 0.65 dB, and doc/design_notes.rst says why.
+
+The make targets above fit the rest. `make iip3` adds the transconductor's
+third-order term from a sweep of one tone with the LO off. `make datasheet`
+fits the fall of the gain with LO power to the transistors at +6 dBm LO, and
+`make noise-spectrum` fits the noise to the flicker bench's estimate. The
+planted fault `tests/faults/coupling_cap_tenth.patch` draws the RF coupling
+capacitors a tenth of their size. The model's transconductance falls from
+4.34 to 2.98 mS and its gain to 7.19 dB at typical, and the own row
+model_gain_min (the model's gain at least 8 dB at every corner) catches it.
+
 ## Layout of the core
 
 The two switching quads and their loads (the cell mixer_core) are drawn by
@@ -316,11 +349,12 @@ results table above.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top level `iqmixer.spice` |
 | layout/ | the Magic script of the core, its EXTBlock step and its picture |
-| benches/ | ngspice decks of the whole mixer, and block benches in `benches/blocks/` |
+| benches/ | ngspice decks of the whole mixer, block benches in `benches/blocks/`, and the model's block runs and decks in `benches/model/` |
+| model/ | the Verilog-A model, `iqmixer.va`, which the model bench compiles with OpenVAF |
 | meas/ | the measurements (Python, numpy and scipy) |
 | tests/ | pytest cases of known answer, with their inputs in `tests/cases/`, the planted faults in `tests/faults/` and deliberate measurement bugs in `tests/mutants/` |
 | signoff/ | the configurations, the locked limits and the list of open rows |
-| doc/ | design notes, the design review, the crossing runs, the flicker seeds and plots |
+| doc/ | the datasheet, design notes, the design review, the crossing runs, the flicker seeds, the pages of the long records and plots; `doc/data/` holds the tables that the long records write for the datasheet's curves |
 | crossings/ | configurations of the crossings of the ranges, run by hand and not in CI |
 
 The limits come from the specification and are locked in
