@@ -238,12 +238,29 @@ def flicker_floors(run):
     return table
 
 
+def model_card(path):
+    """The parameters of a fitted .model card: name to value."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        cards = [line.split() for line in handle if line.startswith(".model")]
+    if len(cards) != 1:
+        raise MeasureError(f"{path}: expected one .model card, found {len(cards)}")
+    values = {}
+    for field in cards[0][3:]:
+        name, _, text = field.partition("=")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed parameter {field}") from None
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{path}: {field} is not a finite number")
+    return values
+
+
 def model_fits(model_runs):
-    table = {}
-    for corner in CORNERS:
-        found = log_figures(os.path.join(model_runs, corner, "spec", "model", corner, "command.log"))
-        table[corner] = {key: values[0] for key, values in found.items() if key.startswith("fit_")}
-    return table
+    """Each corner's fitted model parameters, from the card that its model run wrote."""
+    return {corner: model_card(os.path.join(model_runs, corner, "spec", "model", corner, "model_params.spice")) for corner in CORNERS}
 
 
 def dsb_noise_figure(floor_nv, gain_source_db):
@@ -264,6 +281,7 @@ def corner_table(states, floors, fits):
         "     - Supply current (mA)",
         "     - Supply current, en low (uA)",
         "     - Input capacitance per rf pin (fF)",
+        "     - Input resistance per rf pin (ohm)",
         "     - Output white floor (nV/rtHz)",
         "     - DSB noise figure, estimate (dB)",
     ]
@@ -274,7 +292,8 @@ def corner_table(states, floors, fits):
             f"   * - {corner}",
             f"     - {state['idd_ma']:.2f}",
             f"     - {state['idd_off_ua']:.3f}",
-            f"     - {fits[corner]['fit_c_in_ff']:.0f}",
+            f"     - {fits[corner]['c_in'] * 1e15:.0f}",
+            f"     - {fits[corner]['r_in']:.0f}",
             f"     - {floor:.1f}",
             f"     - {dsb_noise_figure(floor, state['gain_source_db']):.1f}",
         ]

@@ -113,3 +113,15 @@ def test_iip3_table(tmp_path):
     path.write_text(head + "model,typical,i,-30,-20.7,nan,0.65\n")
     with pytest.raises(MeasureError, match="finite"):
         datasheet.read_iip3(str(path))
+
+
+def test_model_card_values(tmp_path):
+    path = tmp_path / "model_params.spice"
+    path.write_text("* generated\n.model iqmixer_fit iqmixer_va r_in=659.2 c_in=4.38e-13 v_c=1000\n")
+    assert datasheet.model_card(str(path)) == {"r_in": 659.2, "c_in": 4.38e-13, "v_c": 1000.0}
+    path.write_text(".model iqmixer_fit iqmixer_va r_in=nan\n")
+    with pytest.raises(MeasureError, match="finite"):
+        datasheet.model_card(str(path))
+    path.write_text("* no card\n")
+    with pytest.raises(MeasureError, match="one .model card"):
+        datasheet.model_card(str(path))

@@ -86,9 +86,10 @@ With mismatch the flicker corner is quoted from the 20 seeds of
 flicker corners are estimates from .noise at frozen LO phases. The white floor
 at typical is 20.1 nV/rtHz at each output (extracted core), and the output
 flicker at 100 Hz 46.1 nV/rtHz. The gain from the source's EMF
-(gain_source_db) is 7.13 dB at typical on the extracted core, and each rf pin
-shows about 414 fF (both transconductors, rf_gm block bench, typical) for the
-LNA to tune out. Runs at the crossings of the ranges are in doc/crossings.rst.
+(gain_source_db) is 7.13 dB at typical on the extracted core. Each rf pin
+shows 438 fF in parallel with 659 ohm at 2.46 GHz and typical, both
+transconductors behind it, from the model bench's AC run with the pins driven
+differentially (the rf_gm block bench, with its own drive, reads 414 fF). Runs at the crossings of the ranges are in doc/crossings.rst.
 
 ![I and Q outputs at typical](doc/iq_outputs.png)
 
