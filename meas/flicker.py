@@ -52,7 +52,11 @@ def environment(name):
     return value
 
 
-def ngspice(directory, deck, log):
+# lines of an ngspice log that void a run
+FAILURES = ("aborted", "Error", "error:", "Too many iterations")
+
+
+def ngspice(directory, deck, log, failures=FAILURES):
     """Run one deck in batch mode and return what it printed.
 
     The simulator's notes and warnings go to a file of their own, so that
@@ -70,7 +74,7 @@ def ngspice(directory, deck, log):
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
     # a singular first step that gmin stepping then gets past is only a warning;
     # every frozen operating point is held to the running circuit's currents
-    for pattern in ("aborted", "Error", "error:", "Too many iterations"):
+    for pattern in failures:
         if pattern in both:
             line = next(line for line in both.splitlines() if pattern in line)
             raise MeasureError(f"{deck}: {line.strip()}")

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import mixer, tone, tran
+from . import flicker, mixer, tone, tran
 from .running import require_running
 from .waveform import MeasureError, read_table, report, run_dir
 
@@ -29,13 +29,6 @@ V_S_RANGE = (0.02, 0.2)
 SHIFT_RANGE = 0.1
 # functions that OpenVAF compiles but runs wrongly
 FORBIDDEN = ("cross", "timer", "transition", "idtmod", "absdelay")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 # ---------------------------------------------------------------- decks
@@ -100,8 +93,8 @@ def write_deck(directory, name):
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
     for token, value in (
-        ("$SIGNOFF_HEADER", environment("SIGNOFF_HEADER")),
-        ("$SIGNOFF_NETLIST", environment("SIGNOFF_NETLIST")),
+        ("$SIGNOFF_HEADER", flicker.environment("SIGNOFF_HEADER")),
+        ("$SIGNOFF_NETLIST", flicker.environment("SIGNOFF_NETLIST")),
         ("$ROOT", os.getcwd()),
     ):
         text = text.replace(token, value)
@@ -124,22 +117,9 @@ def deck_param(name, param):
 
 
 def ngspice(directory, deck):
-    """Run one deck in batch mode; its notes go to a file of their own."""
+    """Run one deck of the model's in batch mode, its log named after it."""
     log = os.path.splitext(deck)[0] + ".log"
-    out_path = os.path.join(directory, log)
-    with open(out_path, "w") as out, open(out_path + ".err", "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=out, stderr=err)
-    with open(out_path) as handle:
-        text = handle.read()
-    with open(out_path + ".err") as handle:
-        both = text + handle.read()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
-    for pattern in ("aborted", "Error", "error:", "Too many iterations", "doAnalyses"):
-        if pattern in both:
-            line = next(line for line in both.splitlines() if pattern in line)
-            raise MeasureError(f"{deck}: {line.strip()}")
-    return text
+    return flicker.ngspice(directory, deck, log, flicker.FAILURES + ("doAnalyses",))
 
 
 def echoed(text):
@@ -328,7 +308,8 @@ def quad_current(data, path, inj):
 
 
 def fit_saturation(low, high, params):
-    """v_c from the transistors' gain at 0 dBm (low) and +6 dBm (high) LO.
+    """v_c from the transistors at 0 dBm (low) and +6 dBm (high) LO, each a
+    table of the run and the gains that gains() read from it.
 
     Most of the fall in gain at +6 dBm LO is the transconductors': the LO
     swings the quad emitters, which are their drains, twice as far. The model
@@ -338,10 +319,10 @@ def fit_saturation(low, high, params):
     inverse_squares = []
     for index, (path, (_, _, base_p, base_n)) in enumerate(PATHS.items()):
         amplitudes = []
-        for table in (low, high):
+        for table, _ in (low, high):
             wave = table[f"v(xdut.{base_p})"] - table[f"v(xdut.{base_n})"]
             amplitudes.append(abs(tone.phasor(table["time"], wave, F_LO, *WINDOW)))
-        rise = 10 ** ((gains(high)[index] - gains(low)[index]) / 20)
+        rise = 10 ** ((high[1][index] - low[1][index]) / 20)
         inverse_squares.append(saturation(amplitudes, params["v_s"], rise))
         params[f"transistor_lo_delta_{path}_db"] = 20 * np.log10(rise)
     inverse_square = float(np.mean(inverse_squares))
@@ -444,9 +425,10 @@ def gain_figures(model, transistors):
 
 
 def reference_run(directory, deck, name):
-    """The transistors in the conversion fixture, shown running on both paths by gains()."""
+    """The transistors in the conversion fixture: the run's table and the gain of each path."""
     ngspice(directory, write_deck(directory, deck))
-    return read_table(os.path.join(directory, name), tran.COLUMNS)
+    table = read_table(os.path.join(directory, name), tran.COLUMNS)
+    return table, gains(table)
 
 
 def block_fit(directory, lo_fall=False):
@@ -469,28 +451,38 @@ def block_fit(directory, lo_fall=False):
     if lo_fall:
         references.append(reference_run(directory, "reference_6dbm.sp", "reference_6dbm.txt"))
         fit_saturation(*references, params)
-    params["reference_gains"] = [gains(run) for run in references]
+    params["reference_gains"] = [reference_gains for _, reference_gains in references]
     ngspice(directory, write_deck(directory, "switching.sp"))
     table = read_table(
         os.path.join(directory, "switching.txt"),
         tran.COLUMNS + ["v(lo_p)", "v(lo_n)", "v(los_p)", "v(los_n)"] + DRAINS,
     )
-    require_running(tran.supply_ma(table, WINDOW), tran.lo_amplitudes(table, F_LO, WINDOW), tran.load_drops(table, WINDOW))
+    tran.check_running(table, F_LO, WINDOW)
     return fit_switching(table, params, deck_param("switching.sp", "inj"))
+
+
+def write_card(directory, params, generator, name="model_params.spice"):
+    """The fitted .model card in the run folder, for the model's decks to include."""
+    with open(os.path.join(directory, name), "w") as handle:
+        handle.write(f"* generated by {generator} from the runs of this folder\n")
+        handle.write(model_card(params) + "\n")
+
+
+def model_lo(data, params, window=WINDOW):
+    """The LO at the model's I and Q bases: the LO across its pins times k_i and k_q."""
+    lo = abs(tone.phasor(data["time"], data["v(lo_p)"] - data["v(lo_n)"], F_LO, *window))
+    return params["k_i"] * lo, params["k_q"] * lo
 
 
 def run_model(directory, params):
     """The model's gain of each path at 0 dBm LO, and at +6 dBm."""
     compile_model(directory)
-    with open(os.path.join(directory, "model_params.spice"), "w") as handle:
-        handle.write("* generated by meas/model.py from the block runs of this folder\n")
-        handle.write(model_card(params) + "\n")
+    write_card(directory, params, "meas/model.py")
     ngspice(directory, write_deck(directory, "model.sp"))
     found = []
     for name in ("model.txt", "model_6dbm.txt"):
         data = read_table(os.path.join(directory, name), tran.OUTPUTS + tran.RF_PINS + ["v(lo_p)", "v(lo_n)", "i(vdd)", "v(vdd)"])
-        lo = abs(tone.phasor(data["time"], data["v(lo_p)"] - data["v(lo_n)"], F_LO, *WINDOW))
-        found.append(gains(data, (params["k_i"] * lo, params["k_q"] * lo)))
+        found.append(gains(data, model_lo(data, params)))
     return found
 
 
