@@ -353,3 +353,16 @@ this into its switching function, tanh(v_b / v_s) / (1 + (v_b / v_c)^2),
 with v_c fitted at each corner to the transistors' gain at 0 and +6 dBm LO
 (2.68 V at typical). The model bench now runs the transistors at both LO
 levels.
+
+Switching fit under mismatch
+----------------------------
+
+The first full run of ``make noise-spectrum`` failed in 10 of its 15 seeded
+runs, in the model's block fit, with tanh missing the switching curve by 5.5
+to 15.2 percent of its swing. Mismatch leaves a DC difference between a quad's
+two bases, up to 32 mV in those seeds (fast_hot, seed 1, I path), which moves
+the curve sideways, and the fit had no shift. It now fits a shift of up to
+0.1 V beside v_s, and every seed fits within 0.83 percent under the same
+5 percent bound. The nominal runs give the same figures as before. The model
+itself has no LO offset, so the shift stays out of its switching. Its noise,
+which is what those runs read, does not depend on it.
