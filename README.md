@@ -126,11 +126,13 @@ Both commands create `build/venv` and install the Python packages of
 since every bench simulates its extraction. Magic and KLayout are needed for
 that step. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, patch, python3-venv) and then runs
-`make test`. The CI run of commit 3eefa01, before the model bench, took 70.1
-CPU-minutes (4173 s user and 36 s system, `/usr/bin/time` around
-`bash .ci/run`) and 11 min 48 s on this 8-core machine, with an empty HOME in
-a fresh clone. The model bench adds about 15 CPU-minutes, its fault run
-included.
+`make test`. The CI run of commit dfea01b took 71.7 CPU-minutes (4262 s user
+and 42 s system, `/usr/bin/time` around `bash .ci/run`) and 12 min 48 s on
+this 8-core machine, with an empty HOME in a fresh clone. That of 8082a49,
+with the same figures and with other runs on the machine beside it, took
+85.1 CPU-minutes and 14 min 55 s, and that of 3eefa01, before the model
+bench, 70.1 CPU-minutes. User time grows when the cores are shared, so these
+differ by more than the model bench's share.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` runs the flicker estimate at typical with its frozen
 instants as they are and moved by half a step, and fails unless the corners
@@ -222,8 +224,8 @@ mismatch, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 on
 this 8-core machine, with the other benches of the table running beside it.
 The CI column multiplies it by the runs that CI makes of the bench (corners,
 mismatch seeds and the planted fault's reruns). With the unit tests (about 2
-CPU-minutes) these come to about 85 CPU-minutes; the CI run of 3eefa01,
-before the model bench, took 70.1. The column before is the landed CI run
+CPU-minutes) these come to about 85 CPU-minutes; the CI run of dfea01b took
+71.7. The column before is the landed CI run
 before the core was drawn, summed over its corners and seeds. The model bench
 took 72 s at typical with nothing beside it.
 
