@@ -3,7 +3,6 @@
 import datetime
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +11,7 @@ from . import flickermath, tone
 from .netlist import leaf_instances, netlist_kind
 from .rawfile import read_raw
 from .running import require_running
+from .simulator import environment, ngspice
 from .waveform import NUMBER, MeasureError, log_figures, one_figure, read_table, report, run_dir
 
 F_LO = 2.44e9
@@ -43,42 +43,6 @@ SIGN_PROBE = "sgn"
 EXCLUDED = ("rvga",)
 # the RF source's own resistors in the bench
 SOURCE = ("rrf_p", "rrf_n")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
-# lines of an ngspice log that void a run
-FAILURES = ("aborted", "Error", "error:", "Too many iterations")
-
-
-def ngspice(directory, deck, log, failures=FAILURES):
-    """Run one deck in batch mode and return what it printed.
-
-    The simulator's notes and warnings go to a file of their own, so that
-    they cannot split the result lines.
-    """
-    out_path = os.path.join(directory, log)
-    err_path = out_path + ".err"
-    with open(out_path, "w") as out, open(err_path, "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=out, stderr=err)
-    with open(out_path) as handle:
-        text = handle.read()
-    with open(err_path) as handle:
-        both = text + handle.read()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
-    # a singular first step that gmin stepping then gets past is only a warning;
-    # every frozen operating point is held to the running circuit's currents
-    for pattern in failures:
-        if pattern in both:
-            line = next(line for line in both.splitlines() if pattern in line)
-            raise MeasureError(f"{deck}: {line.strip()}")
-    return text
 
 
 def deck_head(title, top, lo_on):

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import flicker, mixer, tone, tran
+from . import mixer, simulator, tone, tran
 from .running import require_running
 from .waveform import MeasureError, read_table, report, run_dir
 
@@ -93,8 +93,8 @@ def write_deck(directory, name):
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
     for token, value in (
-        ("$SIGNOFF_HEADER", flicker.environment("SIGNOFF_HEADER")),
-        ("$SIGNOFF_NETLIST", flicker.environment("SIGNOFF_NETLIST")),
+        ("$SIGNOFF_HEADER", simulator.environment("SIGNOFF_HEADER")),
+        ("$SIGNOFF_NETLIST", simulator.environment("SIGNOFF_NETLIST")),
         ("$ROOT", os.getcwd()),
     ):
         text = text.replace(token, value)
@@ -119,7 +119,7 @@ def deck_param(name, param):
 def ngspice(directory, deck):
     """Run one deck of the model's in batch mode, its log named after it."""
     log = os.path.splitext(deck)[0] + ".log"
-    return flicker.ngspice(directory, deck, log, flicker.FAILURES + ("doAnalyses",))
+    return simulator.ngspice(directory, deck, log, simulator.FAILURES + ("doAnalyses",))
 
 
 def echoed(text):

@@ -1,8 +1,11 @@
+import shutil
+
 import numpy as np
 import pytest
 
 from meas import datasheet
 from meas.waveform import MeasureError, log_figures
+from records import mixer_columns, write
 
 FOUR_K_T0_R = 4 * 1.380649e-23 * 290.0 * 200.0
 
@@ -125,3 +128,33 @@ def test_model_card_values(tmp_path):
     path.write_text("* no card\n")
     with pytest.raises(MeasureError, match="one .model card"):
         datasheet.model_card(str(path))
+
+
+# conversion records of a sign-off run
+
+RF_PHASOR = 0.01 * np.exp(-1.1j)
+# output amplitude over the RF's, and supply current, at each LO level
+LO_STATES = {"0dbm": (3.0, 2.24), "6dbm": (3.3, 2.31)}
+
+
+def test_conversion_states_read_each_lo_level(tmp_path, uneven_time):
+    for state, (gain, idd_ma) in LO_STATES.items():
+        outputs = (gain * RF_PHASOR, 1j * gain * RF_PHASOR)
+        write(tmp_path / f"conversion_{state}.txt", mixer_columns(uneven_time, idd_ma=idd_ma, outputs=outputs, rf=RF_PHASOR))
+    run = tmp_path / "run"
+    for corner in datasheet.CORNERS:
+        folder = run / "spec" / "conversion" / corner
+        folder.mkdir(parents=True)
+        for state in LO_STATES:
+            shutil.copy(tmp_path / f"conversion_{state}.txt", folder)
+        (folder / "post.log").write_text("gain_source_db = 4.1\ngain_source_db = 3.6\n")
+        startup = run / "spec" / "startup" / corner
+        startup.mkdir(parents=True)
+        (startup / "post.log").write_text("idd_en_low_ua = 0.02\n")
+    table = datasheet.conversion_states(str(run))
+    for corner in datasheet.CORNERS:
+        assert table[corner]["0dbm"] == pytest.approx((20 * np.log10(3.0),) * 2, abs=0.01)
+        assert table[corner]["6dbm"] == pytest.approx((20 * np.log10(3.3),) * 2, abs=0.01)
+        assert table[corner]["idd_ma"] == pytest.approx(2.24, abs=1e-4)
+        assert table[corner]["gain_source_db"] == 3.6
+        assert table[corner]["idd_off_ua"] == 0.02

@@ -7,7 +7,7 @@ import struct
 import numpy as np
 import pytest
 
-from meas import flicker, flickermath
+from meas import flicker, flickermath, simulator
 from meas.rawfile import read_raw
 from meas.waveform import MeasureError
 
@@ -47,7 +47,7 @@ def test_missing_raw_file_fails():
 
 def test_ngspice_raw_files_give_four_kt_r(tmp_path):
     shutil.copy(os.path.join(CASES, "resistor_noise.sp"), tmp_path)
-    flicker.ngspice(str(tmp_path), "resistor_noise.sp", "resistor_noise.log")
+    simulator.ngspice(str(tmp_path), "resistor_noise.sp", "resistor_noise.log")
     half = 0.5 * np.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
     for form in ("binary", "ascii"):
         plot, vectors = read_raw(str(tmp_path / f"resistor_noise_{form}.raw"))
@@ -122,7 +122,7 @@ def test_held_bases_sit_at_the_lo_of_their_instant(tmp_path, monkeypatch, instan
     deck += [".control", *flicker.alter_holds(holds[instant]), "op"]
     deck += [f"print v(xdut.{base}_held)" for base in flicker.BASES]
     (tmp_path / "held.sp").write_text("\n".join(deck + [".endc", ".end"]) + "\n")
-    text = flicker.ngspice(str(tmp_path), "held.sp", "held.log")
+    text = simulator.ngspice(str(tmp_path), "held.sp", "held.log")
     moment = flicker.PERIOD + instant * flicker.PERIOD / 8
     for base in flicker.BASES:
         found = re.search(rf"v\(xdut\.{base}_held\) = (\S+)", text)
@@ -180,7 +180,7 @@ def test_sign_probes_give_the_sign_of_each_transfer(tmp_path):
     pairs = [("a", "b"), ("c", "d")]
     shutil.copy(os.path.join(CASES, "sign_probes.sp"), tmp_path)
     (tmp_path / "sign_probes.spice").write_text("\n".join(flicker.sign_probes(pairs)) + "\n")
-    flicker.ngspice(str(tmp_path), "sign_probes.sp", "sign_probes.log")
+    simulator.ngspice(str(tmp_path), "sign_probes.sp", "sign_probes.log")
     _, vectors = read_raw(str(tmp_path / "sign_probes_i.raw"))
     probes = {name[len("onoise_r") :]: values[0] ** 2 for name, values in vectors if name.startswith("onoise_r" + flicker.SIGN_PROBE) and name.count("_") == 1}
     assert flicker.probe_signs(probes, 2) == [-1.0, 1.0]
@@ -353,6 +353,8 @@ def test_shift_target_runs_both_estimates_and_compares_them():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     # a make above this one (make test) would add its flags and directory lines
     quiet = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    # we name a Python so that the dry run of the layout does not look for one with klayout
+    quiet["PYTHON_EXE"] = "python3"
     command = ["make", "--no-print-directory", "-n", "flicker-shift"]
     result = subprocess.run(command, cwd=root, env=quiet, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

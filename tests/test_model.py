@@ -1,3 +1,4 @@
+import functools
 import os
 
 import numpy as np
@@ -234,8 +235,14 @@ def switching_data(alpha_i, alpha_q, v_s=0.062, inj=50e-6, drain=0.0):
     return data
 
 
+@functools.cache
+def block_params():
+    return model.fit_blocks(block_echo(), curves())
+
+
 def switching_params():
-    params = model.fit_blocks(block_echo(), curves())
+    # each tanh fit takes a second, so the block fit is shared and copied
+    params = dict(block_params())
     params["v_c"] = 1e3
     return params
 
@@ -267,6 +274,19 @@ def test_switching_fit_lo_input():
 @pytest.mark.parametrize("alpha_i, alpha_q", [(0.0, 0.96), (0.96, 0.0)])
 def test_switching_fit_refuses_a_dead_path(alpha_i, alpha_q):
     with pytest.raises(MeasureError, match="alpha"):
+        model.fit_switching(switching_data(alpha_i, alpha_q), switching_params(), 50e-6)
+
+
+@pytest.mark.parametrize("alpha", [0.505, 1.045])
+def test_switching_fit_takes_alpha_just_inside_its_range(alpha):
+    params = model.fit_switching(switching_data(alpha, alpha), switching_params(), 50e-6)
+    assert params["alpha_i"] == pytest.approx(alpha, rel=1e-3)
+    assert params["alpha_q"] == pytest.approx(alpha, rel=1e-3)
+
+
+@pytest.mark.parametrize("alpha_i, alpha_q", [(0.495, 0.96), (1.055, 0.96), (0.96, 0.495), (0.96, 1.055)])
+def test_switching_fit_refuses_alpha_just_outside_its_range(alpha_i, alpha_q):
+    with pytest.raises(MeasureError, match="outside"):
         model.fit_switching(switching_data(alpha_i, alpha_q), switching_params(), 50e-6)
 
 

@@ -10,14 +10,19 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MUTANTS = os.path.join(ROOT, "tests", "mutants")
 CATCHERS = {
+    "datasheet_one_lo_state": ["tests/test_datasheet.py::test_conversion_states_read_each_lo_level"],
     "en_idle": ["tests/test_startup.py"],
     "frozen_points_unchecked": ["tests/test_flicker_bench.py::test_frozen_point_with_a_dead_part_fails"],
     "gate_floor": ["tests/test_running.py"],
     "gate_no_loads": ["tests/test_benches.py", "-k", "dead"],
     "held_lo_negated": ["tests/test_flicker_bench.py::test_held_bases_sit_at_the_lo_of_their_instant"],
     "model_alpha_no_drain": ["tests/test_model.py::test_switching_fit_counts_the_drain_current"],
+    "model_alpha_range_wide": ["tests/test_model.py::test_switching_fit_refuses_alpha_just_outside_its_range"],
     "model_offset_sign": ["tests/test_model.py::test_block_fit_offset_sign"],
     "model_lower_gain_max": ["tests/test_model.py::test_gain_figures_take_each_path_and_the_lower_gain_in_either_order"],
+    "model_shift_range_wide": ["tests/test_switching_fit.py::test_shift_just_outside_its_range_fails"],
+    "model_v_s_range_wide": ["tests/test_switching_fit.py::test_v_s_just_outside_its_range_fails"],
+    "offset_window_early": ["tests/test_benches.py::test_offset_is_read_after_the_outputs_settle"],
     "plot_fixed_title": ["tests/test_plot.py"],
     "report_nan": ["tests/test_waveform.py"],
     "settle_nan": ["tests/test_settle.py"],

@@ -323,6 +323,8 @@ def test_summary_without_the_typical_run_fails_and_says_so(tmp_path):
 
 def test_target_runs_every_corner_with_and_without_mismatch():
     quiet = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    # we name a Python so that the dry run of the layout does not look for one with klayout
+    quiet["PYTHON_EXE"] = "python3"
     result = subprocess.run(["make", "--no-print-directory", "-n", "noise-spectrum"], cwd=ROOT, env=quiet, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     runs = {}

@@ -23,3 +23,31 @@ def test_curve_shifted_past_the_range_fails():
 def test_curve_that_is_no_switching_fails(output, message):
     with pytest.raises(MeasureError, match=message):
         model.fit_tanh(DRIVE, output)
+
+
+# bounds of the fit: a curve just inside each is fitted, one just outside refused
+
+@pytest.mark.parametrize("v_s", [0.0205, 0.195])
+def test_v_s_just_inside_its_range_is_fitted(v_s):
+    output = 0.01 - 0.128 * np.tanh(DRIVE / v_s)
+    assert model.fit_tanh(DRIVE, output) == pytest.approx(v_s, rel=1e-5)
+
+
+@pytest.mark.parametrize("v_s", [0.0195, 0.205])
+def test_v_s_just_outside_its_range_fails(v_s):
+    output = 0.01 - 0.128 * np.tanh(DRIVE / v_s)
+    with pytest.raises(MeasureError, match=r"at the edge of \("):
+        model.fit_tanh(DRIVE, output)
+
+
+@pytest.mark.parametrize("shift", [-0.097, 0.097])
+def test_shift_just_inside_its_range_is_fitted(shift):
+    output = 0.01 - 0.128 * np.tanh((DRIVE - shift) / 0.062)
+    assert model.fit_tanh(DRIVE, output) == pytest.approx(0.062, rel=1e-5)
+
+
+@pytest.mark.parametrize("shift", [-0.103, 0.103])
+def test_shift_just_outside_its_range_fails(shift):
+    output = 0.01 - 0.128 * np.tanh((DRIVE - shift) / 0.062)
+    with pytest.raises(MeasureError, match="shift of .* the edge of its range"):
+        model.fit_tanh(DRIVE, output)
