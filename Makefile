@@ -7,10 +7,17 @@ CORNER ?= typical
 BENCH ?= conversion
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-# Python with the klayout module, for the EXTBlock step of the layout
-export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: run sim datasheet flicker-shift flicker-seeds iip3 noise-spectrum test unit signoff layout layout-plot pending clean
+# Python with the klayout module, for the EXTBlock step of the layout. Without
+# PYTHON_EXE we take the first python3 or python on PATH that imports it. The
+# venv's python comes first on PATH and has no klayout, so each one is tried.
+# Only the layout recipe expands this, so other targets run no probe.
+FIND_KLAYOUT_PYTHON = IFS=:; for dir in $$PATH; do for name in python3 python; do \
+	"$$dir/$$name" -c "import klayout.db" > /dev/null 2>&1 && { echo "$$dir/$$name"; exit; }; \
+	done; done
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(shell $(FIND_KLAYOUT_PYTHON)),$(error no python3 or python on PATH imports klayout, so set PYTHON_EXE to a Python that does))
+
+.PHONY: run sim datasheet flicker-shift flicker-seeds iip3 noise-spectrum slow-ramps test unit signoff layout layout-plot layout-test pending clean
 
 $(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -21,13 +28,20 @@ $(VENV)/installed: requirements.txt
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/mixer_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	PYTHON_EXE='$(KLAYOUT_PYTHON)' magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/mixer_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 	@grep extblock: build/layout/magic.log
 
 # picture of the drawn core in doc/
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png
+
+# The layout's own checks (matching, dummies, DC wire widths) on its GDS, then
+# the deliberate layout bugs of tests/layout_bugs that they must catch, each
+# drawn in a copy. Their file names keep them out of make unit, which runs
+# before any GDS is drawn.
+layout-test: $(VENV)/installed layout
+	PYTHON_EXE='$(KLAYOUT_PYTHON)' python3 -m pytest -q -p no:cacheprovider tests/layout_checks.py tests/layout_mutants.py
 
 # main job: conversion at the typical corner and the plot of the I and Q outputs
 run: $(VENV)/installed layout
@@ -94,20 +108,37 @@ noise-spectrum: $(VENV)/installed layout
 	-$(NOISE_SIM) --samples $(NOISE_SEEDS) --out build/noise_spectrum/mismatch
 	python3 -m meas.noise_spectrum summary doc/noise_spectrum.rst doc/data/noise_spectrum.csv $(NOISE_CORNERS) $(NOISE_SEEDS) build/noise_spectrum/plain build/noise_spectrum/mismatch "$(NOISE_SIM)"
 
+# Start-up on supply ramps of 100 us and 1 ms at every corner, two runs at a
+# time, summed up in doc/slow_ramps.rst with the CPU that the runs took. It is
+# left out of CI for its cost. The page is written whatever failed, and lists
+# it; the target then fails.
+SLOW_RAMP_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+SLOW_RAMP_SIM = signoff sim $(CONFIG) slow_ramps --corner $(subst $(space),$(comma),$(SLOW_RAMP_CORNERS)) -j 2 --out build/slow_ramps/runs
+slow-ramps: $(VENV)/installed layout
+	mkdir -p build/slow_ramps
+	status=0; \
+	/usr/bin/time -f "%U %S" -o build/slow_ramps/cpu.txt $(SLOW_RAMP_SIM) || status=$$?; \
+	python3 -m meas.slow_ramps page build/slow_ramps doc/slow_ramps.rst "$$(date +%Y-%m-%d)" "$(SLOW_RAMP_SIM)" $(SLOW_RAMP_CORNERS) || status=$$?; \
+	exit $$status
+
 unit: $(VENV)/installed
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_ALL = status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done
+
 signoff: $(VENV)/installed layout
-	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE) || status=$$?; exit $$status
+	$(SIGNOFF_ALL); exit $$status
 
 pending:
 	@echo "signoff/pending, the rows and parts still open:"
 	@cat signoff/pending
 
-# the test command of CI: unit tests, the layout, both sign-offs, then the open rows
-test: unit layout
-	status=0; signoff run $(CONFIG) || status=$$?; signoff run $(CORE) || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+# the test command of CI: unit tests, the layout and its checks, every
+# sign-off, then the open rows
+test: unit layout-test
+	$(SIGNOFF_ALL); $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build spec

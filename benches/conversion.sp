@@ -18,6 +18,11 @@ ren en_source en 1k
 .save v(xdut.ei_p) v(xdut.ei_n) v(xdut.eq_p) v(xdut.eq_n) v(vdd)
 .save v(xdut.xref.e1) v(xdut.xref.b2)
 
+* transconductor pairs, for their margin above saturation
+.save v(xdut.xgmi.s_p) v(xdut.xgmi.s_n) v(xdut.xgmq.s_p) v(xdut.xgmq.s_n)
+.save @n.xdut.xgmi.xm_p.nsg13_hv_nmos[vdss] @n.xdut.xgmi.xm_n.nsg13_hv_nmos[vdss]
+.save @n.xdut.xgmq.xm_p.nsg13_hv_nmos[vdss] @n.xdut.xgmq.xm_n.nsg13_hv_nmos[vdss]
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -42,13 +42,16 @@ xrg gs gt vss rppd w=12e-6 l=12.3e-6 b=0
 xrt gt vss vss rppd w=6u l=30.8u b=0
 
 * collector common-mode sense
-* 100 kohm from each output shunts the 1.5 kohm loads by 0.13 dB. The 4 uA of
-* the level shift flows through them, so the sense node sits 0.1 V below the
-* collectors and vb_lo, which copies it, puts the bases there.
-xrs_ip sense_ip cm vss rppd w=1u l=389u b=0
-xrs_in sense_in cm vss rppd w=1u l=389u b=0
-xrs_qp sense_qp cm vss rppd w=1u l=389u b=0
-xrs_qn sense_qn cm vss rppd w=1u l=389u b=0
+* 30 kohm from each output shunts the 1.5 kohm loads by 0.42 dB. The 4 uA of
+* the level shift flows through them, so the sense node sits 0.03 V below the
+* collectors and vb_lo, which copies it, puts the bases there. A larger shift
+* costs margin under strong RF, where the bases follow the falling common
+* mode while one collector rises. With 100 kohm and 2 uA the follower's gate
+* slewed for 100 ns after a step of the common mode.
+xrs_ip sense_ip cm vss rppd w=1u l=116.4u b=0
+xrs_in sense_in cm vss rppd w=1u l=116.4u b=0
+xrs_qp sense_qp cm vss rppd w=1u l=116.4u b=0
+xrs_qn sense_qn cm vss rppd w=1u l=116.4u b=0
 xccm cm vdd cap_cmim w=18.3u l=18.3u
 
 * level-shift sink, 4 uA from one mirror unit
@@ -88,7 +91,8 @@ xip en_b en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xin en_b en vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LO feed hold
-* hold is low while en is low and for about 150 ns after the loop starts, and
+* hold is low while en is low or the supply is under the detector's trip
+* point, and for about 150 ns after the loop starts or the supply returns, and
 * turns on the pull-ups of the LO feed in lo_ppf, so that the quad bases ride
 * up with the collectors. It starts at zero on its 1 pF and is charged by two
 * mirror units once the loop runs, which works through a supply ramp whatever
@@ -97,6 +101,40 @@ xmh hold pg sh vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.
 xrsh vdd sh vss rppd w=2u l=77.6u b=0
 xch hold vss cap_cmim w=25.8u l=25.8u
 xsh hold en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsuv hold uv vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* supply undervoltage detector
+* A supply dip below about 2.1 V (1.99 to 2.17 V over the corners) clears
+* hold, so that the pull-ups bring the LO feed back up with the collectors
+* when the supply returns. The trip point
+* is (VBE + I Rth) / k of the divider. k stays under 0.45 because the
+* reference loses most of its current at 1.5 V, and uvt must still sit under
+* VBE there.
+xrut vdd uvt vss rppd w=1u l=490u b=0
+xrub uvt ub vss rppd w=1u l=387u b=0
+* en opens the divider's foot, or its 11 uA would flow with the mixer off; at
+* about 0.5 kohm the switch moves k by 0.5 percent of the 100 kohm leg
+xnue ub en vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnus uvt nsd vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* 0.4 uA more sink while tripped, 0.08 to 0.16 V of hysteresis over the corners
+xnuh uvh nsd vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xsuh uvt uv uvh vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* comparator against the core's own VBE, 4 uA tail
+xnua uva uvt uvs vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnub uvm e1 uvs vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnut uvs nsd vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpua uva uvm vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpub uvm uvm vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* uva is high below the trip point, buffered twice, and held high while en
+* is low, when the comparator has no tail current and would leave it floating
+xpue uva en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiu1p uvb uva vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiu1n uvb uva vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xiu2p uv uvb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiu2n uv uvb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * off-state clamps
 * lg goes high with pg, or the follower would conduct from the vb_lo pull-up to vss

@@ -15,6 +15,8 @@ xrb_p vgb g_p vss rppd w=1u l=38.6u b=0
 xrb_n vgb g_n vss rppd w=1u l=38.6u b=0
 
 * pair, 5 um fingers, moderate inversion at 0.5 mA for gm near 6 mS
+* In the whole mixer each side carries 0.37 mA at slow_cold to 0.65 mA at
+* fast_hot, as the replica's PTAT current and the tail resistor set it.
 xm_p out_p g_p s_p vss sg13_hv_nmos w=160u l=0.45u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u
 xm_n out_n g_n s_n vss sg13_hv_nmos w=160u l=0.45u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u
 

@@ -366,3 +366,151 @@ the curve sideways, and the fit had no shift. It now fits a shift of up to
 5 percent bound. The nominal runs give the same figures as before. The model
 itself has no LO offset, so the shift stays out of its switching. Its noise,
 which is what those runs read, does not depend on it.
+
+Quads above 1.4 V under strong RF
+---------------------------------
+
+With +6 dBm LO and the RF 20 MHz above it, the collector-emitter peak crossed
+1.4 V at about -7.7 dBm of RF. Our first overdrive runs (extracted core,
+fast_cold, LO at 2.40 GHz, 20 ns of settling) read 1.386, 1.532 and 1.764 V
+at -8, -4 and 0 dBm, and 1.383, 1.527 and 1.755 V with the LO at 2.48 GHz.
+Three things add up there. The transconductors rectify the RF in their tail
+resistor, so the supply current grows from 2.36 to 3.44 mA and the load drop
+with it. The bases follow the falling common mode down. And a collector that
+the RF steers fully rises by nearly the whole drop above the common mode.
+
+We tried these on the extracted core of the time at fast_cold, 0 dBm of RF,
+LO at 2.40 GHz, with the clamp devices added at the top level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak collector-emitter
+   * - Level shift 0.1 V cut to 0.03 V, no clamp
+     - 1.698 V
+   * - One diode-connected npn13G2 each way across each output pair, shift 0.1 V
+     - 1.367 V
+   * - The clamp and a 0.03 V shift
+     - 1.248 V (fast_hot 1.119 V, slow_cold 1.228 V)
+   * - Two clamp devices each way and a 0.03 V shift
+     - 1.236 V
+
+The shift alone is not enough, and the clamp alone leaves 33 mV of margin.
+The clamp and a small shift together leave more than 70 mV, and a second
+clamp device buys only 12 mV more. A tail that holds its current was not
+needed, so the transconductors keep their resistor tail and its headroom. The
+clamp sits in the load cell, one device each way, and counts in the npn_count
+rows (85).
+
+The first shift we kept was 2 uA through the old 100 kohm sense resistors. A
+170 ns run on the schematic then showed that 20 ns of settling was not
+enough. The peak over 20 to 70 ns read 1.280 V and over 70 to 170 ns 1.304 V,
+because the bases took about 100 ns to come down with the common mode. The
+follower's gate (lg, about 0.5 pF of the 160 um PMOS) was slewed by the 2 uA
+of the level shift alone. With 4 uA through four 30 kohm sense resistors the
+shift is still 0.03 V, the level shifter matches the follower at a tenth of
+its current again, and the bases settle within 45 ns of the operating point
+and within 30 ns of a step in RF level (1.323 V at 0 dBm, schematic). The
+sense resistors now shunt the loads by 0.42 dB instead of 0.13 dB. The
+overdrive bench steps the RF from -8 to -4 to 0 dBm in one run for each LO
+frequency, with 50 ns of settling first and 30 ns after each step.
+
+Supply dips
+-----------
+
+With en following vdd, a dip from 2.625 V to 1.5 V for 1 us with a 100 ns
+return put 1.538 V across a quad at fast_cold, and a dip to 1.9 V with a
+20 ns return 1.450 V (new startup bench, extracted core, LO idle). Returns in
+150 and 300 ns read 1.295 and 1.001 V. Through the dip hold stayed set,
+because only en could clear it, so the LO feed pull-ups stayed off while the
+collectors followed vdd back up. An undervoltage detector in ptat_ref now
+clears hold when the supply falls under about 2.1 V. The same runs read 0.835
+to 0.926 V on the schematic, and the worst peak of the whole startup bench at
+fast_cold is 0.982 V with the extracted core.
+
+The divider of the first working detector sat across the supply whatever en
+did, so with en low the reference's supply current rose from 0.01 to 10.5 uA
+(ptat_ref block bench at fast_slowpass_hot_high, idd_off_ua). An NMOS switch
+on en now opens the divider's foot, and a PMOS on en holds the comparator's
+output high while its tail is off, so that no inverter input floats. The
+block bench at typical then read 0.00075 uA with en low, and the startup
+bench 0.015 to 0.03 uA at every corner.
+
+The first detector compared the core's VBE (e1) with a divider at k = 0.61
+less 10 uA of PTAT sink through its Thevenin resistance. It never tripped on
+a 20 us sweep down to 1.6 V at typical, slow_cold or fast_hot. The reference
+loses current below about 2.1 V (the sink carried 9.1 uA at 2.05 V and
+3.5 uA at 1.6 V at typical), so the sink's drop shrank faster than the
+divider's share of the supply, and the divider's tap stayed near 0.8 V, above
+e1. With k = 0.44 and a 4 uA sink the tap sits under e1 even when the sink
+has lost most of its current, and the trip points are those of the
+undervoltage block bench in doc/crossings.rst and the datasheet.
+
+Operating points that ran into NaN
+----------------------------------
+
+With the undervoltage detector and the new sense network in the reference,
+the flicker bench at typical (signoff sim, no mismatch) stopped being a
+two-minute run. At some frozen instants Newton's first iteration from the
+nodesets drove the reference's diode xq1 into NaN ("The temperature limiting
+function received NaN", VBIC self-heating), gmin stepping then started from
+NaN and failed, source stepping failed, and each such point took about a
+minute before the frozen state came out empty. A deck of instant 25 alone
+failed in 43 s with itl1=1000 and with the detector's nodesets left out, and
+found the point in 0.6 s with noopiter, which skips that first iteration and
+goes straight to gmin stepping. The bench had done so above 50 C already; it
+now does at every temperature. The offset bench hit the same NaN from zero in
+two seeds of 20 at typical (seeds 5 and 19, "Transient op failed, timestep
+too small"), and with noopiter seed 5 ran to the same kind of point as the
+others (offset 0.14 and 8.5 mV, 2.28 mA). The supply bench then failed the
+same way at typical, and ran when the divider's resistors were made ideal,
+when the clamps were left out, and with noopiter: which first iteration
+diverges is a matter of chance, not of one device. So the fixture that
+every bench of the whole mixer includes now skips that iteration, and the
+supply bench then ran at all five corners. Two frozen instants of the flicker
+bench at typical still failed with gmin steps of 3 from the nodesets and
+passed with steps of 10, so the flicker bench solves any instant that failed
+once more with steps of 10, in a deck of its own, and prints how many it
+retried. All these measurements still require a running circuit in every
+path, so a point found in a dead state would stop them.
+
+A load length the script did not know
+-------------------------------------
+
+Changing the load length from 69.2 to 67.2 um in circuits/load.spice alone
+broke LVS, because the script had the length typed in and the pad, ring and
+strip positions typed in beside it. The script now reads the loads' width
+and length from circuits/load.spice and places everything from the generated
+cells' bounding boxes. On a copy of the project with the loads at 67.2 um,
+``make layout`` and ``signoff run signoff/mixer_core.toml --only drc,lvs``
+gave no DRC error and an LVS match: on 2026-12-22, on a copy of commit
+4637fda with this change's circuits and script, signoff printed "PASS lvs
+2 of 2 items passed" and "PASS drc 1 of 1 items passed" for a core of
+10802 um2, and SIGNOFF PARTIAL, as --only leaves the other checks out.
+
+Slow supply ramps
+-----------------
+
+A 1 ms supply ramp stopped ngspice with "Timestep too small" between 0.3
+and 0.5 ms, where the reference wakes up and the quads start to conduct.
+Neither more iterations a time point nor a larger gmin moved the stop;
+backward Euler (maxord=1) got the 100 us ramp through, and with
+itl4=100 as well both ramps passed at every corner. The attempts, the
+settings and every corner's figures are in doc/slow_ramps.rst, which
+``make slow-ramps`` writes.
+
+Offset seeds that draw other values
+-----------------------------------
+
+The offset rows hold 20 fixed mismatch seeds at typical. Each device that
+this circuit gained (the output clamps, the detector and its en switches)
+moved the kit's draws of every later device, so the same seeds are new
+samples. On 2026-12-22 (signoff sim of the offset bench, 20 seeds, typical,
+extracted core) the landed circuit read 13.1 mV (I) and 11.9 mV (Q) at mean
+and 3 sigma, the circuit with clamps and detector 17.3 and 12.1 mV, and with
+the detector's en switches 11.6 and 16.2 mV. No single seed of the first run
+stays near its value in the next. Twenty seeds fix a standard deviation to
+about 16 percent, so each of these moves lies within two standard errors of
+sampling alone; we read them as sampling and not as a design change, and the
+rows keep their 20 seeds.

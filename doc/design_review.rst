@@ -24,7 +24,7 @@ of the first circuit.
    * - R2
      - The load drop is PTAT, while a fixed vb_lo would let +6 dBm of LO forward-bias base-collector by 0.35 to 0.44 V at 85 C.
      - serious
-     - vb_lo follows the sensed common mode of the collectors, 0.1 V below it, and that offset is PTAT because the level shift's PTAT current flows through the rppd sense resistors. The first cut's replica of 14 load segments failed in transients (T1, T2).
+     - vb_lo follows the sensed common mode of the collectors, 0.1 V below it (0.03 V since U1), and that offset is PTAT because the level shift's PTAT current flows through the rppd sense resistors. The first cut's replica of 14 load segments failed in transients (T1, T2).
      - conversion bench (vbc_peak_v, lo_delta_db) at every corner, ptat_ref block bench (vb_lo_margin_v)
    * - R3
      - The VCE figure covered only the quads, while a reference bipolar under a PMOS diode or a quad with en low could see about vdd.
@@ -98,11 +98,11 @@ are from the review's own probe runs.
      - Power-up and enable transients put 2.37 to 2.62 V collector-emitter across the quads after a 100 ns supply ramp (fast_cold worst), 1.58 V on a 10 us ramp and 1.51 V on the en rising edge, against a steady-state figure of 0.95 V. vb_lo lagged vdd by about 250 ns behind 8 pF of LO coupling, and the startup bench saved only the supply current.
      - serious
      - The bases follow the sensed collector common mode (T2). A hold node, zero on its 1 pF until two mirror units charge it once the loop runs, turns on W/L=100 pull-ups on the LO feed nodes while en is low and through a supply ramp. The startup bench prints vce_peak_v over every npn13G2 for each ramp and en edge.
-     - row vce_startup at every corner (startup bench), and the planted fault hold_cap_to_vdd, which the row must catch
+     - row vce_startup at every corner (startup bench); the planted fault that tied hold's capacitor to vdd was disarmed by the undervoltage detector and replaced (P4)
    * - T2
      - Sequencing alone could not fix T1. With vb_lo set 0.84 V below vdd by a replica, the quads see 0.84 V - I R_L + V_BE, 1.45 to 1.55 V, whenever the collectors carry little current, as they do after every en edge.
      - serious
-     - vb_lo is the collectors' common mode, sensed by four 100 kohm resistors from the outputs, less the 0.1 V that the level shift's 4 uA drops across them, copied by the follower. It follows the collectors in every state.
+     - vb_lo is the collectors' common mode, sensed by four 100 kohm resistors from the outputs, less the 0.1 V that the level shift's 4 uA drops across them, copied by the follower (since U1, four 30 kohm resistors and 0.03 V). It follows the collectors in every state.
      - row vce_startup (en edges) and row vce (en low) at every corner
    * - T3
      - The flicker corner was printed without mismatch. Two kit mismatch seeds read 3.39 and 2.88 kHz at typical against 0.48 kHz, and 9.17 and 36.62 kHz at slow_hot against 1.18 kHz. The reference's common-mode 1/f noise, about 18 uV/rtHz on each output at 100 Hz, turns differential in proportion to the offset.
@@ -122,8 +122,8 @@ are from the review's own probe runs.
    * - T6
      - The transconductor pair kept only 68 mV above its saturation voltage at fast transistors, 85 C and 2.375 V (93 mV at slow_hot).
      - minor
-     - A 120 ohm rppd tail (0.12 V at 1 mA), mirrored by the replica, replaces the MOS sink at 0.28 V. The rf_gm block bench reads a margin of 0.43 V at slow_hot and 0.47 V at that crossing.
-     - rf_gm block bench (vds_margin_v) at every corner and at the crossings (doc/crossings.rst)
+     - A 120 ohm rppd tail (0.12 V at 1 mA), mirrored by the replica, replaces the MOS sink at 0.28 V. The margin quoted first, 0.43 V at slow_hot, came from the rf_gm block bench's ideal drive; the whole mixer's operating point gave 0.30 V there with the 0.1 V level shift. The conversion bench of the whole mixer now prints the lowest drain-source voltage above the PSP model's saturation voltage of the four pair devices over its 0 dBm window: 0.64 V at typical, 0.66 V slow_cold, 0.37 V slow_hot, 0.87 V fast_cold and 0.58 V fast_hot (signoff sim of the conversion bench at each corner on 2026-12-22, extracted core). The 0.03 V level shift raised the quad emitters, and so the pairs' drains, by about 0.07 V. The pair current runs from about 0.37 mA a side at slow_cold to 0.65 mA at fast_hot, not the 0.5 mA of typical alone.
+     - conversion bench (vds_margin_v) at every corner; rf_gm block bench at the crossings (doc/crossings.rst)
    * - T7
      - The supply current follows the reference's mismatch, 2.60 mA in one seed against 2.24 mA.
      - minor
@@ -139,3 +139,68 @@ are from the review's own probe runs.
      - serious
      - Each was fixed at its cause. The running check asks for every path's load drop, and the flicker bench holds each frozen point to the running circuit.
      - tests/test_mutants.py, which applies 14 deliberate bugs to copies of the measurements and requires each to fail its tests
+
+Review of the landed design and of the plan for its safe operating area
+-----------------------------------------------------------------------
+
+The design that met every row was run in states that no bench covered, with
+the core extracted, and its layout was measured from the GDS (U rows). The
+plan for the repairs was then read against the specification and those runs
+(P rows). The fourth finding of that reading, on faults that a drawn block
+disarms, is answered here for the hold-capacitor fault; its coupling-capacitor
+half comes with the drawn transconductor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - +6 dBm LO with strong RF: the peak collector-emitter voltage crossed 1.4 V at about -7.7 dBm of available RF at fast_cold and read 1.71 to 1.81 V at 0 dBm over four corners, while the conversion bench's -8 dBm state kept 11 mV of margin at 2.44 GHz and 9 mV at 2.40 GHz.
+     - serious
+     - One diode-connected npn13G2 each way across each output pair (in the load cell) and a level shift of 0.03 V instead of 0.1 V (P1). The IP is rated for 0 dBm of RF.
+     - overdrive bench at 2.40 and 2.48 GHz, -8, -4 and 0 dBm, every corner, under the project's row vce_overdrive (and npn_count_overdrive); design notes, "Quads above 1.4 V under strong RF"
+   * - U2
+     - A supply dip to 1.5 V with a 100 ns return read 1.52 to 1.54 V at fast_cold, and one to 1.9 V with a 20 ns return 1.45 V, because only en cleared hold.
+     - serious
+     - An undervoltage detector in ptat_ref clears hold below about 2.1 V (P2).
+     - startup bench: dips to 1.5 V with returns of 100, 150 and 300 ns and to 1.9 V with a 20 ns return, at every corner, under the locked row vce_startup; undervoltage block bench for the trip points
+   * - U3
+     - The core's vdd rail was 0.6 um of Metal3 carrying about 1.97 mA at typical, 3.3 mA/um against the kit's 2 mA/um.
+     - serious
+     - Every wire that carries DC is sized for the largest current that any bench draws through it (the overdrive state at fast_hot) within its layer's limit; the vdd rail is 2.25 um of Metal3 for 4.5 mA.
+     - the README's table of DC nets, and tests/layout_checks.py, which reads each width from the GDS (make layout-test, in CI)
+   * - U4
+     - A quad with each switch in one column and a dummy tied to ei_p both passed DRC, LVS and extraction.
+     - moderate
+     - A layout test reads the GDS and the extracted netlist: equal centroids of the four switches of each quad and of the two resistors of each load, every row and column of a quad holding each switch once, a dummy at every frame position, and every npn13G2 with shorted terminals on vss alone.
+     - tests/layout_checks.py and its deliberate layout bugs in tests/layout_bugs (one switch a column, a dummy on an emitter, a narrow vdd rail), each drawn in a copy by tests/layout_mutants.py
+   * - U5
+     - A 1 ms supply ramp stopped ngspice at 0.3 to 0.44 ms in a quad switch, so start-up on slow ramps was not shown.
+     - moderate
+     - Backward Euler and up to 100 iterations a time point (maxord=1 itl4=100) in a bench of its own, stepped in proportion to the ramp (P3).
+     - make slow-ramps at every corner, with its attempts and results in doc/slow_ramps.rst
+   * - P1
+     - At 0 dBm and fast_cold 0.46 V must go. A held tail current alone leaves about 1.53 V and a diode clamp alone about 1.38 V, and a smaller level shift was blocked by the plan's 0.3 V base-collector budget.
+     - serious
+     - The budget is now reverse transport under 1 percent of the collector current (about 0.5 V of forward bias), and the clamp and a 0.03 V shift are combined. A held tail was not needed, so the transconductors keep their tail resistor and its headroom.
+     - overdrive bench (vce_peak_v, vbc_peak_v at each level), and the lo_drive row for any gain that saturation costs
+   * - P2
+     - A slope detector on hold has no safe threshold: one that catches a 150 ns return fires on 14 mV of 50 MHz ripple.
+     - serious
+     - A level detector: the core's VBE against a divider of the supply less a PTAT sink, 0.08 to 0.16 V of hysteresis, tripping at 2.12 V falling at typical and between 1.99 and 2.17 V falling over the corners (undervoltage block bench), above the voltage where the reference drops out.
+     - startup bench dips and its 125 mV supply step in 10 ns while running, which must leave hold set; undervoltage block bench at every corner and at the crossings (doc/crossings.rst)
+   * - P3
+     - 100 us and 1 ms ramps at the startup bench's 1 ns step would cost about 22 CPU-minutes a corner, 220 over CI's ten startup runs.
+     - serious
+     - The slow ramps are a recorded make target, left out of CI, that steps at most a thousandth of the ramp and holds 1 ns steps after the ramp's end.
+     - make slow-ramps (doc/slow_ramps.rst, with its CPU), and the README's CPU table
+   * - P4
+     - The undervoltage detector clears hold on every supply ramp, which disarms the planted fault that tied hold's capacitor to vdd.
+     - serious
+     - The fault moved into the detector: tests/faults/detector_divider_swapped.patch swaps the divider's two legs, so the detector never trips in a dip.
+     - the [[fault]] entry in signoff/iqmixer.toml, which the vce_startup row must catch in CI

@@ -2,15 +2,33 @@
 
 import sys
 
+import numpy as np
+
 from . import mixer, stress, tran
 from .waveform import MeasureError, report
 
 F_LO = 2.44e9
 F_RF = F_LO + tran.F_IF
 SOURCE = ["v(rfs_p)", "v(rfs_n)"]
+# transconductor pair devices: drain net, source net, saturation voltage
+PAIRS = [
+    (f"v(xdut.e{path}_{side})", f"v(xdut.xgm{path}.s_{side})", f"@n.xdut.xgm{path}.xm_{side}.nsg13_hv_nmos[vdss]")
+    for path in "iq"
+    for side in "pn"
+]
+PAIR_COLUMNS = [name for pair in PAIRS for name in pair]
 # one period of the 20 MHz output holds every phase of the RF against the LO
 STRONG_WINDOW = (50e-9, 100e-9)
 OFF_WINDOW = (50e-9, 60e-9)
+
+
+def vds_margin(data, window=tran.WINDOW):
+    """Lowest drain-source voltage above saturation of the four pair devices over the window."""
+    time = data["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples from {window[0]:g} to {window[1]:g} s")
+    return min(float(np.min((data[drain] - data[source] - data[saturation])[inside])) for drain, source, saturation in PAIRS)
 
 
 def main():
@@ -19,7 +37,7 @@ def main():
 
     gains = {}
     for state in ("0dbm", "6dbm"):
-        data = stress.load(f"conversion_{state}.txt", devices, tran.COLUMNS + SOURCE)
+        data = stress.load(f"conversion_{state}.txt", devices, tran.COLUMNS + SOURCE + PAIR_COLUMNS)
         _, lo = tran.check_running(data, F_LO)
         i_phasor, q_phasor = tran.outputs(data)
         rf = tran.rf_phasor(data, F_RF)
@@ -32,6 +50,7 @@ def main():
             report("gain_db", gains[state][1])
             report("gain_source_db", mixer.gain_db(i_phasor, source))
             report("gain_source_db", mixer.gain_db(q_phasor, source))
+            report("vds_margin_v", vds_margin(data))
             report("lo_i_v", lo[0])
             report("lo_q_v", lo[1])
         else:

@@ -11,7 +11,7 @@ from . import flickermath, tone
 from .netlist import leaf_instances, netlist_kind
 from .rawfile import read_raw
 from .running import require_running
-from .simulator import environment, ngspice
+from .simulator import FAILURES, environment, ngspice
 from .waveform import NUMBER, MeasureError, log_figures, one_figure, read_table, report, run_dir
 
 F_LO = 2.44e9
@@ -34,10 +34,21 @@ FROZEN_TOLERANCE = 0.05
 SIGN_TOLERANCE_DB = 0.1
 # instants at which the RF divider is measured
 DIVIDER_INSTANTS = 8
-# Above this temperature the Newton iteration from the nodesets failed at
-# every frozen point (VBIC self-heating), so those decks go straight to gmin
-# stepping, in steps of 3, which finds the same points four times faster.
-HOT_C = 50
+# Newton's iteration from the nodesets failed at every frozen point above
+# 50 C (VBIC self-heating), and since the undervoltage detector at some
+# points at 27 C too, where it ran into NaN and each point then took a
+# minute of failed source stepping. So every deck goes straight to gmin
+# stepping, in steps of 3, which finds the same points in about a second.
+# Even so, two points of 64 at typical ran into NaN on that path, and each
+# found its point with steps of 10. Such points are solved once more in a
+# deck of their own with steps of 10, and a point that fails there too
+# stops the bench. Source stepping and the transient operating point never
+# rescued a point, and cost about 40 s each time one failed, so both are off
+# (the optran command: no first iteration, gmin stepping, no source
+# stepping, no transient).
+FIRST_OPTION = ".option gminfactor=3 noopiter"
+RETRY_OPTION = ".option gminfactor=10 noopiter"
+OP_STEPS = "optran 0 1 0 0 0 0"
 SIGN_PROBE = "sgn"
 # bench parts that belong to the next stage, not to the mixer
 EXCLUDED = ("rvga",)
@@ -272,21 +283,22 @@ def divider(variant, instant, groups):
     return lines + ["destroy all"]
 
 
-def noise_pass(directory, held, holds, groups, starts, pairs, temp_c):
-    """One deck: at each instant, the open RF coupling for the flicker and the
-    bridged coupling for the white floor, each with its operating point."""
+def noise_pass(directory, held, holds, groups, starts, pairs, instants, option, name):
+    """One deck: at each of the instants, the open RF coupling for the flicker
+    and the bridged coupling for the white floor, each with its operating
+    point. Returns what ngspice printed, without judging it."""
     lines = deck_head("flicker: frozen-phase noise", held, 0) + starts
-    lines += [".option gminfactor=3" + " noopiter" * (temp_c > HOT_C)]
+    lines += [option]
     bridges = [(pin, gate) for _, *gates in groups for pin, gate in zip(RF_PINS, gates)]
     lines += [f"cbridge{index} {pin} {gate} 1e-18" for index, (pin, gate) in enumerate(bridges)]
     lines += sign_probes(pairs)
-    lines += [".control", "set filetype=binary", "alter @vrf_p[acmag] = 1"]
+    lines += [".control", OP_STEPS, "set filetype=binary", "alter @vrf_p[acmag] = 1"]
     step = max(1, len(holds) // DIVIDER_INSTANTS)
     for variant, sweep in (("flicker", FLICKER_SWEEP), ("floor", FLOOR_SWEEP)):
         if variant == "floor":
             lines += [f"alter cbridge{index} = 1" for index in range(len(bridges))]
-        for instant, row in enumerate(holds):
-            lines += alter_holds(row)
+        for instant in instants:
+            lines += alter_holds(holds[instant])
             # the bridges carry no DC, so the floor runs find the same operating points
             if variant == "flicker":
                 lines += frozen_state(instant)
@@ -296,13 +308,89 @@ def noise_pass(directory, held, holds, groups, starts, pairs, temp_c):
                 lines += [
                     f"noise v({positive},{negative}) vrf_p {sweep} 1",
                     "setplot previous",
-                    f"write noise_{variant}_{output}_{instant}.raw",
+                    f"write {noise_file(variant, output, instant)}",
                     "destroy all",
                 ]
     lines += [".endc", ".end"]
-    with open(os.path.join(directory, "frozen_noise.sp"), "w") as handle:
+    with open(os.path.join(directory, f"{name}.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    return ngspice(directory, "frozen_noise.sp", "frozen_noise.log")
+    # ngspice exits with 1 once an analysis has failed, which the caller judges
+    return ngspice(directory, f"{name}.sp", f"{name}.log", failures=(), exit_codes=(0, 1))
+
+
+def noise_file(variant, output, instant):
+    return f"noise_{variant}_{output}_{instant}.raw"
+
+
+def plot_name(path):
+    """The plot name in a raw file's header, or None for a missing or unreadable file."""
+    try:
+        with open(path, "rb") as handle:
+            head = handle.read(4096)
+    except OSError:
+        return None
+    match = re.search(rb"^Plotname: (.*)$", head, re.MULTILINE)
+    return match.group(1).decode("ascii", "replace").strip() if match else None
+
+
+def failed_instants(directory, text, instants):
+    """Instants whose frozen operating point or any noise run gave nothing."""
+    width = 2 + 2 * len(OUTPUTS)
+    pattern = r"^frozen (\d+)" + f" {NUMBER}" * width + "$"
+    solved = {int(match.group(1)) for match in re.finditer(pattern, text, re.MULTILINE)}
+    failed = []
+    for instant in instants:
+        files = [os.path.join(directory, noise_file(variant, output, instant)) for variant in ("flicker", "floor") for output in OUTPUTS]
+        names = [plot_name(path) for path in files]
+        if instant not in solved or not all(name and "Spectral" in name for name in names):
+            failed.append(instant)
+    return failed
+
+
+def without_instants(text, instants):
+    """The printed lines of a deck, less the frozen and divider lines of the instants."""
+    dropped = {str(instant) for instant in instants}
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["frozen"] and words[1:2] and words[1] in dropped:
+            continue
+        if words[:1] == ["divider"] and len(words) > 2 and words[2] in dropped:
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def frozen_noise(directory, held, holds, groups, starts, pairs):
+    """Every instant's frozen point and noise runs, with the instants whose
+    first solve failed solved once more with the retry's steps. Returns the
+    printed lines of both decks and the retried instants, and fails if any
+    instant fails twice or a deck fails on anything but its instants."""
+    everything = list(range(len(holds)))
+    first = noise_pass(directory, held, holds, groups, starts, pairs, everything, FIRST_OPTION, "frozen_noise")
+    failed = failed_instants(directory, first, everything)
+    text = first
+    if failed:
+        retry = noise_pass(directory, held, holds, groups, starts, pairs, failed, RETRY_OPTION, "frozen_retry")
+        again = failed_instants(directory, retry, failed)
+        if again:
+            raise MeasureError(f"frozen points {again} failed with gmin steps of 3 and of 10; see frozen_retry.log")
+        judge_log(directory, "frozen_retry.log", retry)
+        text = without_instants(first, failed) + "\n" + retry
+    else:
+        judge_log(directory, "frozen_noise.log", first)
+    return text, failed
+
+
+def judge_log(directory, log, text):
+    """Fail on any failure line of a deck's log and its error file, as the runner does."""
+    path = os.path.join(directory, log)
+    with open(path + ".err") as handle:
+        both = text + handle.read()
+    for pattern in FAILURES:
+        if pattern in both:
+            line = next(line for line in both.splitlines() if pattern in line)
+            raise MeasureError(f"{log}: {line.strip()}")
 
 
 def check_frozen(text, count, running):
@@ -350,7 +438,7 @@ def source_scale(text, count, groups):
 
 def read_noise(directory, variant, output, instant):
     """Frequencies, the mixer's devices, and the output power of each sign probe at the lowest frequency."""
-    path = os.path.join(directory, f"noise_{variant}_{output}_{instant}.raw")
+    path = os.path.join(directory, noise_file(variant, output, instant))
     plot, vectors = read_raw(path)
     if "Spectral" not in plot:
         raise MeasureError(f"{path}: holds '{plot}', not the noise spectra")
@@ -436,7 +524,7 @@ def main():
     groups = coupling_bridges(probe_deck)
     pairs, pair_of = flicker_pairs(probe_deck)
 
-    text = noise_pass(directory, held, holds, groups, nodesets(means), pairs, temp_c)
+    text, retried = frozen_noise(directory, held, holds, groups, nodesets(means), pairs)
     check_frozen(text, count, running)
     scale = source_scale(text, count, groups)
 
@@ -479,6 +567,7 @@ def main():
         report(f"corner_{output}_khz", corners[output] / 1e3, 3)
     report("source_noise_scale", scale, 3)
     report("instants", count, 0)
+    report("retried_instants", len(retried), 0)
     report("signed_pairs", len(pairs), 0)
 
     # flicker density of each output and both floors, in V^2/Hz

@@ -7,6 +7,10 @@ import numpy as np
 
 from .waveform import MeasureError
 
+# share of the largest device's output power below which a device's own
+# sources need not add up to its total
+NEGLIGIBLE = 1e-9
+
 # Noise sources by the names that ngspice prints for the kit's device models:
 # PSP 103 (sg13_hv and sg13_lv MOS), VBIC (npn13G2), r3_cmc (rppd, rsil,
 # rhigh) and the plain SPICE resistor. A source of any other name stops the
@@ -81,8 +85,13 @@ def split_devices(vectors):
         np.add.at(summed, owners, power[:, source_columns].T)
         by_kind[kind] = summed
     total = power[:, columns].T
-    # VBIC's total differs from the sum of its sources by parts per million
-    wrong = ~np.all(np.isclose(by_kind["flicker"] + by_kind["white"], total, rtol=1e-3, atol=0), axis=1)
+    # VBIC's total differs from the sum of its sources by parts per million.
+    # An output clamp at zero bias lists sources ten times its total, at
+    # 1e-12 of the largest device's power; a device under NEGLIGIBLE of the
+    # largest at every frequency cannot move the estimate, so it may differ.
+    largest = np.max(total, axis=0)
+    summed = by_kind["flicker"] + by_kind["white"]
+    wrong = ~np.all(np.abs(summed - total) <= 1e-3 * total + NEGLIGIBLE * largest, axis=1)
     if np.any(wrong):
         raise MeasureError(f"the noise sources of {devices[int(np.argmax(wrong))]} do not add up to its total")
     flicker = np.sqrt(by_kind["flicker"])

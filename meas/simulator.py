@@ -17,7 +17,7 @@ def environment(name):
 FAILURES = ("aborted", "Error", "error:", "Too many iterations")
 
 
-def ngspice(directory, deck, log, failures=FAILURES):
+def ngspice(directory, deck, log, failures=FAILURES, exit_codes=(0,)):
     """Run one deck in batch mode and return what it printed.
 
     The simulator's notes and warnings go to a file of their own, so that
@@ -31,7 +31,7 @@ def ngspice(directory, deck, log, failures=FAILURES):
         text = handle.read()
     with open(err_path) as handle:
         both = text + handle.read()
-    if result.returncode != 0:
+    if result.returncode not in exit_codes:
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
     # A singular first step that gmin stepping then gets past is only a warning,
     # so warnings pass. The flicker bench holds each frozen operating point to

@@ -1,11 +1,14 @@
 """Bench measurements on records made here with known answers."""
 
+import os
+import shutil
+
 import numpy as np
 import pytest
 
-from meas import compression, conversion, function, offset, quadrature, supply
+from meas import compression, conversion, function, offset, overdrive, quadrature, supply
 from meas.waveform import MeasureError
-from records import device_columns, figures, mixer_columns, run_folder, spikes, values, write
+from records import CASES, device_columns, figures, mixer_columns, run_folder, spikes, values, write
 
 I_PHASOR = 0.03 * np.exp(0.4j)
 RF_PHASOR = 0.01 * np.exp(-1.1j)
@@ -36,6 +39,17 @@ def test_offset_of_a_running_mixer(tmp_path, monkeypatch, capsys, uneven_time):
     assert lines["idd_ma"] == pytest.approx(2.6, abs=1e-4)
     # straight lines between steps of up to 10 ps shave 0.1 percent off a 2.44 GHz tone
     assert lines["lo_i_v"] == pytest.approx(0.4, rel=3e-3)
+
+
+def test_offset_is_read_after_the_outputs_settle(tmp_path, monkeypatch, capsys):
+    # the outputs drift by 28 and 26 mV over the 50 ns allowed to settle, then hold
+    shutil.copy(os.path.join(CASES, "offset_settling.txt"), tmp_path / "offset.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    offset.main()
+    lines = dict(figures(capsys.readouterr().out))
+    assert lines["offset_i_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert lines["offset_q_mv"] == pytest.approx(-4.0, abs=1e-3)
+    assert lines["idd_ma"] == pytest.approx(2.24, abs=1e-4)
 
 
 @pytest.mark.parametrize(
@@ -151,10 +165,24 @@ def conversion_record(time, peaks, base=0.9, **mixer):
     return mixer_columns(time, **mixer), device_columns(time, spikes(time, peaks, 70e-9), base=base)
 
 
-def write_conversion(folder, time, strong_peaks=(1.2, 1.0, 1.1), strong_base=0.9, **running):
+def pair_columns(time, margins, at=90e-9):
+    """Pair devices 0.9 V from drain to source, each with a saturation voltage leaving `margins`,
+    and each margin 0.1 V lower for one sample at `at`."""
+    columns = {}
+    index = int(np.argmin(np.abs(time - at)))
+    for (drain, source, saturation), margin in zip(conversion.PAIRS, margins):
+        columns[drain] = 1.2 + 0 * time
+        columns[source] = 0.3 + 0 * time
+        columns[saturation] = 0.9 - margin + 0 * time
+        columns[saturation][index] += 0.1
+    return columns
+
+
+def write_conversion(folder, time, strong_peaks=(1.2, 1.0, 1.1), strong_base=0.9, margins=(0.5, 0.45, 0.6, 0.55), **running):
     source = 2 * RF_PHASOR
     extra = {"v(rfs_p)": np.real(source / 2 * np.exp(2j * np.pi * conversion.F_RF * time))}
     extra["v(rfs_n)"] = -extra["v(rfs_p)"]
+    extra.update(pair_columns(time, margins))
     i_phasor, q_phasor = quadrature_pair(gain=1.1)
     states = {
         "0dbm": conversion_record(time, (1.2, 1.0, 1.1), outputs=(i_phasor, q_phasor), rf=RF_PHASOR, **running),
@@ -180,6 +208,7 @@ def test_conversion_known_answers(tmp_path, monkeypatch, capsys, uneven_time):
     assert values(out, "vce_peak_v") == pytest.approx([1.2, 1.3, 1.2, 2.5], abs=1e-9)
     assert values(out, "vbc_peak_v") == pytest.approx([-0.1, -0.1], abs=1e-9)
     assert values(out, "idd_off_ua") == [0.02]
+    assert values(out, "vds_margin_v") == pytest.approx([0.35], abs=1e-9)
     assert "LO 0dbm: worst collector-emitter in xq1" in out
     assert "LO 6dbm: worst collector-emitter in xq3" in out
     assert "en low: worst collector-emitter in xq3" in out
@@ -195,6 +224,13 @@ def test_strong_signal_worst_device_first_and_last(tmp_path, monkeypatch, capsys
     assert values(out, "vce_peak_v")[2] == pytest.approx(1.29, abs=1e-9)
     assert values(out, "vbc_peak_v")[1] == pytest.approx(0.66, abs=1e-9)
     assert f"strong RF at +6 dBm LO: worst collector-emitter in {name}" in out
+
+
+@pytest.mark.parametrize("margins", [(0.3, 0.5, 0.6, 0.55), (0.5, 0.6, 0.55, 0.3)])
+def test_pair_margin_takes_the_lowest_device_first_and_last(tmp_path, monkeypatch, capsys, uneven_time, margins):
+    write_conversion(run_folder(tmp_path, monkeypatch), uneven_time, margins=margins)
+    conversion.main()
+    assert values(capsys.readouterr().out, "vds_margin_v") == pytest.approx([0.2], abs=1e-9)
 
 
 def test_conversion_without_a_strong_record_fails(tmp_path, monkeypatch, uneven_time):
@@ -274,6 +310,81 @@ def dead_path(path):
     return {"idd_ma": 1.75, "drops": tuple(drops)}
 
 
+# overdrive
+
+OVERDRIVE_IDD = {
+    (lo, level): 2.3 + 0.1 * index
+    for index, (lo, level) in enumerate((lo, level) for lo in overdrive.LO_FREQUENCIES for level in overdrive.LEVELS)
+}
+
+
+def overdrive_time():
+    """Steps of 2 to 10 ps from 0 to 262 ns."""
+    steps = np.random.default_rng(11).uniform(2e-12, 10e-12, size=60000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= 262e-9]
+
+
+def write_overdrive(folder, time, peaks=None, **running):
+    """One record a LO frequency, each level with its own supply current and peaks of
+    xq1 to xq3 in the middle of its window."""
+    time = overdrive_time()
+    for index, (lo, f_lo) in enumerate(overdrive.LO_FREQUENCIES.items()):
+        settings = {"f_lo": f_lo}
+        settings.update(running)
+        columns = mixer_columns(time, **settings)
+        collectors = [1.0 + 0 * time for _ in range(3)]
+        for level, (start, stop) in overdrive.LEVELS.items():
+            inside = (time >= start - 20e-9) & (time <= stop)
+            if "idd_ma" not in running:
+                columns["i(vdd)"][inside] = -1e-3 * OVERDRIVE_IDD[lo, level]
+            found = peaks[lo, level] if peaks else (1.1, 1.2, 1.0 + 0.05 * index)
+            middle = int(np.argmin(np.abs(time - (start + stop) / 2)))
+            for wave, peak in zip(collectors, found):
+                wave[middle] = peak
+        write(folder / overdrive.record_name(lo), columns, device_columns(time, collectors, base=1.5))
+
+
+def test_overdrive_known_answers(tmp_path, monkeypatch, capsys):
+    write_overdrive(run_folder(tmp_path, monkeypatch), None)
+    overdrive.main()
+    out = capsys.readouterr().out
+    assert values(out, "npn_count") == [3]
+    assert values(out, "idd_ma") == pytest.approx([OVERDRIVE_IDD[key] for key in OVERDRIVE_IDD], abs=1e-4)
+    assert values(out, "vce_peak_v") == pytest.approx([1.2] * 6, abs=1e-9)
+    assert values(out, "vbc_peak_v") == pytest.approx([0.5] * 6, abs=1e-9)
+    assert "LO 2.48 GHz, RF 0 dBm: worst collector-emitter in xq2" in out
+
+
+@pytest.mark.parametrize("found, name", [((1.45, 1.2, 1.1), "xq1"), ((1.1, 1.2, 1.45), "xq3")])
+def test_overdrive_worst_device_first_and_last(tmp_path, monkeypatch, capsys, found, name):
+    peaks = {(lo, level): (1.1, 1.2, 1.0) for lo in overdrive.LO_FREQUENCIES for level in overdrive.LEVELS}
+    peaks["2.40", 0] = found
+    write_overdrive(run_folder(tmp_path, monkeypatch), None, peaks=peaks)
+    overdrive.main()
+    out = capsys.readouterr().out
+    assert values(out, "vce_peak_v") == pytest.approx([1.2, 1.2, 1.45, 1.2, 1.2, 1.2], abs=1e-9)
+    assert f"LO 2.40 GHz, RF 0 dBm: worst collector-emitter in {name}" in out
+
+
+def test_overdrive_level_peak_stays_in_its_window(tmp_path, monkeypatch, capsys):
+    peaks = {(lo, level): (1.1, 1.2, 1.0) for lo in overdrive.LO_FREQUENCIES for level in overdrive.LEVELS}
+    peaks["2.48", -8] = (1.1, 1.3, 1.0)
+    write_overdrive(run_folder(tmp_path, monkeypatch), None, peaks=peaks)
+    overdrive.main()
+    assert values(capsys.readouterr().out, "vce_peak_v") == pytest.approx([1.2, 1.2, 1.2, 1.3, 1.2, 1.2], abs=1e-9)
+
+
+def test_overdrive_record_at_the_wrong_lo_fails(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_overdrive(folder, None)
+    time = overdrive_time()
+    columns = mixer_columns(time, f_lo=2.44e9)
+    write(folder / overdrive.record_name("2.48"), columns, device_columns(time, spikes(time, (1.1, 1.2, 1.0), 80e-9)))
+    with pytest.raises(MeasureError, match="does not switch"):
+        overdrive.main()
+
+
 def write_offset(folder, time, **running):
     write(folder / "offset.txt", mixer_columns(time[time <= 80e-9], **running))
 
@@ -295,6 +406,7 @@ BENCHES = {
     "quadrature": (quadrature, write_band, "quadrature_2p44.txt"),
     "compression": (compression, write_levels, "compression_m12.txt"),
     "conversion": (conversion, write_conversion, "conversion_6dbm.txt"),
+    "overdrive": (overdrive, write_overdrive, "overdrive_2.48.txt"),
 }
 
 

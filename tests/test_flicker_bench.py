@@ -34,6 +34,33 @@ def test_sources_that_do_not_add_up_fail():
         flickermath.split_devices(vectors)
 
 
+def clamp_and_quad(clamp_share):
+    """A quad switch whose sources add up, and a clamp whose sources come to ten
+    times its own total, at `clamp_share` of the switch's power."""
+    frequency = np.array([1e2, 1e6])
+    switch = np.array([4e-8, 2e-8])
+    clamp = switch * np.sqrt(clamp_share)
+    return [
+        ("frequency", frequency),
+        ("onoise_q.x1.q1", switch),
+        ("onoise_q.x1.q1_1overfbe", switch * np.sqrt(0.75)),
+        ("onoise_q.x1.q1_ib", switch * np.sqrt(0.25)),
+        ("onoise_q.x1.qc", clamp),
+        ("onoise_q.x1.qc_1overfbe", clamp),
+        ("onoise_q.x1.qc_iccp", 3 * clamp),
+    ]
+
+
+def test_negligible_device_need_not_add_up():
+    devices = flickermath.split_devices(clamp_and_quad(1e-12))
+    assert set(devices) == {"q.x1.q1", "q.x1.qc"}
+
+
+def test_device_above_the_negligible_share_must_add_up():
+    with pytest.raises(MeasureError, match="q.x1.qc do not add up"):
+        flickermath.split_devices(clamp_and_quad(1e-6))
+
+
 @pytest.mark.parametrize("name, message", [("noise_short_raw.txt", "values for"), ("noise_garbled_raw.txt", "not a number")])
 def test_broken_raw_files_fail(name, message):
     with pytest.raises(MeasureError, match=message):
@@ -269,6 +296,33 @@ def test_missing_frozen_point_fails():
     text = frozen_text(4).split("\n")
     with pytest.raises(MeasureError, match="3 frozen operating points read, 4 expected"):
         flicker.check_frozen("\n".join(text[1:]), 4, RUNNING)
+
+
+def noise_files(folder, instants, plot="Noise Spectral Density Curves"):
+    for instant in instants:
+        for variant in ("flicker", "floor"):
+            for output in ("i", "q"):
+                (folder / flicker.noise_file(variant, output, instant)).write_bytes(f"Title: t\nPlotname: {plot}\nFlags: real\n".encode())
+
+
+def test_instant_without_its_frozen_point_is_solved_again(tmp_path):
+    noise_files(tmp_path, range(4))
+    text = frozen_text(4).replace(frozen_text(4).splitlines()[2], "frozen 2      ")
+    assert flicker.failed_instants(str(tmp_path), text, range(4)) == [2]
+
+
+def test_instant_whose_noise_run_wrote_no_spectra_is_solved_again(tmp_path):
+    noise_files(tmp_path, [0, 1, 3])
+    noise_files(tmp_path, [2], plot="constant values")
+    os.remove(tmp_path / flicker.noise_file("floor", "q", 0))
+    assert flicker.failed_instants(str(tmp_path), frozen_text(4), range(4)) == [0, 2]
+
+
+def test_retried_instants_replace_their_first_lines():
+    first = frozen_text(4).replace(frozen_text(4).splitlines()[1], "frozen 1      ") + "divider flicker 1 0 \ndivider flicker 2 0 0.4\n"
+    kept = flicker.without_instants(first, [1])
+    assert "frozen 1" not in kept and "divider flicker 1" not in kept
+    assert "frozen 0 " in kept and "divider flicker 2 0 0.4" in kept
 
 
 def test_source_scale_averages_the_divider():

@@ -19,8 +19,10 @@ def approach(time, start, tau, begin=0.0):
     return RUNNING_MA - (RUNNING_MA - begin) * np.exp(-after / tau)
 
 
-def columns(time, idd_ma, vdd, drops, collectors):
+def columns(time, idd_ma, vdd, drops, collectors, hold=None):
     found = {"time": time, "i(vdd)": -1e-3 * idd_ma, "v(vdd)": vdd}
+    if hold is not None:
+        found["v(xdut.hold)"] = hold
     for path, drop in zip("iq", drops):
         found[f"v({path}_p)"] = vdd - drop
         found[f"v({path}_n)"] = vdd - drop
@@ -38,13 +40,37 @@ def collectors_with(time, peaks_by_time):
     return waves
 
 
-FAST_PEAKS = {0.2e-6: (2.5, 2.3, 2.4), 3.5e-6: (1.1, 1.3, 1.2), 4.3e-6: (1.4, 1.45, 1.5)}
+FAST_PEAKS = {
+    0.2e-6: (2.5, 2.3, 2.4),
+    3.5e-6: (1.1, 1.3, 1.2),
+    4.3e-6: (1.4, 1.45, 1.5),
+    8.4e-6: (1.6, 1.2, 1.1),
+    11.3e-6: (1.2, 1.7, 1.1),
+    14.3e-6: (1.1, 1.2, 1.8),
+    16.9e-6: (1.9, 1.0, 1.0),
+    19.0e-6: (1.0, 1.05, 1.1),
+}
+FAST_VCE = [2.5, 1.3, 1.5, 1.6, 1.7, 1.8, 1.9, 1.1]
+FAST_WORST = ["xq1", "xq2", "xq3", "xq1", "xq2", "xq3", "xq1", "xq3"]
+LABELS = [
+    "100 ns supply ramp",
+    "en falling",
+    "en rising",
+    "dip to 1.5 V, 100 ns return",
+    "dip to 1.5 V, 150 ns return",
+    "dip to 1.5 V, 300 ns return",
+    "dip to 1.9 V, 20 ns return",
+    "125 mV supply step",
+]
 SLOW_PEAKS = {10.5e-6: (1.55, 1.5, 1.4)}
 
 
-def fast_run(en_works=True, dead_path=None, peaks=FAST_PEAKS):
-    time = np.round(np.arange(0, 7201) * 1e-9, 12)
+def fast_run(en_works=True, dead_path=None, peaks=FAST_PEAKS, step_fires=False, dead_after_dip=None):
+    time = np.round(np.arange(0, 20101) * 1e-9, 12)
     vdd = VDD * np.clip(time / startup.FAST_RAMP, 0, 1)
+    hold = vdd.copy()
+    if step_fires:
+        hold = np.where((time > startup.STEP + 0.5e-6) & (time < startup.STEP + 0.6e-6), 0.0, hold)
     idd = np.where(time < startup.FAST_RAMP, 0.0, approach(time, startup.FAST_RAMP, FAST_TAU))
     if en_works:
         low = (time > startup.EN_FALL) & (time < startup.EN_RISE)
@@ -55,7 +81,9 @@ def fast_run(en_works=True, dead_path=None, peaks=FAST_PEAKS):
     if dead_path is not None:
         drops[dead_path] = 0 * time
         idd = 0.78 * idd
-    return columns(time, idd, vdd, drops, collectors_with(time, peaks))
+    if dead_after_dip is not None:
+        drops[1] = np.where(time > startup.DIPS[dead_after_dip][1], 0.0, drops[1])
+    return columns(time, idd, vdd, drops, collectors_with(time, peaks), hold)
 
 
 def slow_run():
@@ -83,11 +111,26 @@ def test_delays_and_device_voltages(tmp_path, monkeypatch, capsys):
     assert values(out, "idd_en_low_ua") == [0.02]
     assert values(out, "idd_settled_ma") == [pytest.approx(RUNNING_MA, abs=1e-4)]
     assert values(out, "npn_count") == [3]
-    assert values(out, "vce_peak_v") == pytest.approx([2.5, 1.3, 1.5, 1.55])
-    assert "100 ns supply ramp: worst collector-emitter in xq1" in out
-    assert "en falling: worst collector-emitter in xq2" in out
-    assert "en rising: worst collector-emitter in xq3" in out
+    assert values(out, "hold_step_share") == [1.0]
+    assert values(out, "vce_peak_v") == pytest.approx(FAST_VCE + [1.55])
+    for label, name in zip(LABELS, FAST_WORST):
+        assert f"{label}: worst collector-emitter in {name}" in out
     assert "10 us supply ramp: worst collector-emitter in xq1" in out
+
+
+def test_step_that_clears_hold_fails(tmp_path, monkeypatch, capsys):
+    write_runs(run_folder(tmp_path, monkeypatch), step_fires=True)
+    with pytest.raises(MeasureError, match="undervoltage detector fired"):
+        startup.main()
+    assert values(capsys.readouterr().out, "vce_peak_v") == []
+
+
+@pytest.mark.parametrize("dip", [0, 3])
+def test_dead_path_after_a_dip_fails(tmp_path, monkeypatch, capsys, dip):
+    write_runs(run_folder(tmp_path, monkeypatch), dead_after_dip=dip)
+    with pytest.raises(MeasureError, match="Q path is not running"):
+        startup.main()
+    assert values(capsys.readouterr().out, "vce_peak_v") == []
 
 
 def test_worst_device_last_after_the_fast_ramp(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,12 @@
 * mixer with its source impedances and VGA loads
 
+* Newton's first iteration from zero ran a self-heating device of the
+* reference into NaN in two offset seeds of 20 and in the supply bench at
+* typical, and gmin stepping, source stepping and the transient's own
+* operating point then all started from NaN and failed. Each of those runs
+* found the running point when it went straight to gmin stepping.
+.option noopiter
+
 xdut vdd 0 en rf_p rf_n lo_p lo_n i_p i_n q_p q_n iqmixer
 
 * RF: 200 ohm differential with the LNA's 150 fF per side

@@ -8,9 +8,12 @@ fully on a few hundred millivolts of LO, which is how we reach a baseband
 flicker corner of 100 kHz or below. The RF transconductors are degenerated
 sg13_hv NMOS pairs, a two-stage RC polyphase filter makes the quadrature LO,
 and a self-biased PTAT reference sets every current. The LO common mode at
-the quad bases is taken from the collectors themselves, 0.1 V below their
-sensed common mode, so the quads keep their collector-emitter voltage in every
-state, power-up and the en edges included.
+the quad bases is taken from the collectors themselves, 0.03 V below their
+sensed common mode, a diode-connected npn13G2 each way across each output
+pair bounds the swing under strong RF, and an undervoltage detector lets the
+bases ride up with the collectors after a supply dip. So the quads keep their
+collector-emitter voltage under 1.4 V in every state that the benches rate:
+power-up, en edges, supply dips and up to 0 dBm of RF.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the page to design
 a receive channel from. It holds the ports and operating conditions, every
@@ -114,10 +117,11 @@ bench) and plots the I and Q outputs to `doc/iq_outputs.png`:
 
     make run
 
-The tests, exactly as CI runs them (the pytest cases of the measurements, the
-layout of the core from its script, then `signoff run` on
-`signoff/iqmixer.toml` and on `signoff/mixer_core.toml` at every corner, then
-the open rows):
+The tests, exactly as CI runs them (the pytest cases of the measurements,
+the layout of the core from its script and its layout test with the
+deliberate layout bugs, then `signoff run` on every configuration in
+`signoff/`, `iqmixer.toml` and `mixer_core.toml`, at every corner, then the
+open rows):
 
     make test
 
@@ -140,14 +144,22 @@ agree within 0.5 dB. `make flicker-seeds` runs the flicker bench over 20
 mismatch seeds at typical and at slow_hot and writes the results to
 `doc/flicker_seeds.rst`.
 
-The records too long for CI run the model, and each writes its page with the
-run that made it and every run that failed:
+The records too long for CI run the model, or the transistors where the
+model has nothing to say, and each writes its page with the run that made it
+and every run that failed:
 
 | Command | What it runs | Page | CPU |
 |---|---|---|---|
 | `make iip3` | two-tone IIP3 of the model at each corner, and the same two tones on the transistors at typical | doc/iip3.rst | 21 CPU-minutes, of which 319 s the transistor run |
 | `make noise-spectrum` | the model's output noise from 10 Hz to 100 MHz at each corner, nominal and 3 mismatch seeds, fitted to the flicker estimate | doc/noise_spectrum.rst | 54 CPU-minutes |
+| `make slow-ramps` | start-up of the transistors, core extracted, on supply ramps of 100 us and 1 ms from zero with en following vdd, at each corner, two runs at a time | doc/slow_ramps.rst | SLOWCPU CPU-minutes |
 | `make datasheet` | the model bench at each corner and the model's sweeps of LO power and RF level at typical, then the datasheet's tables and pictures over the sign-off run in `SIGNOFF_RUN` | doc/datasheet_figures.rst | 9 CPU-minutes |
+
+The pages of `make iip3`, `make noise-spectrum` and `make flicker-seeds`
+were made at earlier commits (iip3 and noise-spectrum at 2a59996, the
+flicker seeds landed with cb770de), before the output
+clamps, the 0.03 V level shift and the undervoltage detector, and were not
+run again on this circuit, so their figures stand for those commits.
 
 The ports, operating conditions and pin loads are in the datasheet.
 
@@ -163,17 +175,26 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and
 | rf_gm | rf_p rf_n vgb out_p out_n vss | RF coupling, degenerated sg13_hv NMOS pair with a 120 ohm tail resistor |
 | mixer_core | vdd vss ei_p ei_n eq_p eq_n loi_p loi_n loq_p loq_n i_p i_n q_p q_n | both npn13G2 switching quads (switch_quad) and their rppd loads (load), the drawn cell |
 
-The reference keeps the quads safe in every state. Four 100 kohm resistors
+The reference keeps the quads safe in every state. Four 30 kohm resistors
 sense the common mode of the outputs, the level shift's 4 uA puts that node
-0.1 V below the collectors, and a PMOS follower copies it to vb_lo, which
+0.03 V below the collectors, and a PMOS follower copies it to vb_lo, which
 feeds the quad bases through the polyphase filter. The bases therefore follow
-the collectors whatever current the quads carry. While en is low, and for
-about 150 ns after the reference's loop starts, the hold node keeps W/L=100
-pull-ups on the LO feed nodes on, so that the bases ride up with the
-collectors through a supply ramp. hold starts at zero on its own 1 pF and is
-charged by two mirror units once the loop runs. The planted fault
-`tests/faults/hold_cap_to_vdd.patch` ties that capacitor to vdd instead, and
-the vce_startup row catches it.
+the collectors whatever current the quads carry. The shift was 0.1 V until the
+overdrive bench showed that a small shift and the output clamp together keep
+the quads under 1.4 V at 0 dBm of RF (doc/design_notes.rst, "Quads above
+1.4 V under strong RF"). While en is low, while the supply is under the
+undervoltage detector's trip point (falling 2.12 V and rising 2.21 V at
+typical, 1.99 to 2.17 V falling and 2.15 to 2.25 V rising over the corners,
+undervoltage block bench), and for about
+150 ns after the loop starts or the supply returns, the hold node turns on
+PMOS pull-ups from the LO feed nodes to vdd, W/L=100, which lift the LO feed
+and so the quad bases with the collectors through a ramp or a dip. hold
+starts at zero on its own 1 pF and is charged by two mirror units once the
+loop runs. The detector compares the reference's own VBE with a divider of
+the supply less a PTAT sink. The planted fault
+`tests/faults/detector_divider_swapped.patch` swaps the divider's two legs, so
+that the detector never trips, and the supply dips of the startup bench catch
+it through the vce_startup row. Each load cell holds its output clamp.
 
 ## Benches
 
@@ -188,6 +209,30 @@ loads, and at least 0.1 V of LO at each quad's bases. One path dead leaves
 its loads with no drop at any corner, while the supply current of a mixer with
 one path dead at fast_hot (1.75 mA) is above that of a whole one at slow_cold
 (1.57 mA).
+
+Three benches hold the quads' safe operating area. The conversion bench
+takes the peak collector-emitter voltage of every npn13G2 at 0 and +6 dBm LO
+with a small RF tone, in a strong-signal state (+6 dBm LO, RF at -8 dBm) and
+with en low, and prints the transconductor pairs' drain-source margin above
+saturation (vds_margin_v). The overdrive bench drives +6 dBm of LO at 2.40
+and at 2.48 GHz with the RF 20 MHz above, and steps the RF from -8 to -4 to
+0 dBm available in one run for each LO: 50 ns of settling, then one 50 ns
+window a level with 30 ns of settling after each step. It prints
+vce_peak_v, vbc_peak_v and the supply current at each level, and the
+project's row vce_overdrive holds the peak to 1.4 V at every corner. The
+startup bench runs a 100 ns and a 10 us supply ramp, en falling and rising
+with en following vdd through 1 kohm, then supply dips to 1.5 V for 1 us with
+returns in 100, 150 and 300 ns and to 1.9 V with 20 ns edges, then a 125 mV
+step in 10 ns, all at a 1 ns step; it requires the circuit to run again after
+each dip, refuses a step that cleared hold, and holds every npn13G2 to 1.4 V
+over all of it (vce_startup). Start-up on ramps of 100 us and 1 ms is the
+record `make slow-ramps` below.
+
+Every bench of the whole mixer includes `benches/common/fixture.spice`, which
+sends ngspice's operating point straight to gmin stepping (noopiter): a first
+Newton iteration from zero that ran a self-heating device into NaN failed the
+supply bench at typical and two offset seeds (doc/design_notes.rst,
+"Operating points that ran into NaN").
 
 ngspice has no periodic noise analysis, so the flicker corner is an estimate.
 The flicker bench runs a transient of the whole mixer, 10 ns of settling and
@@ -214,7 +259,10 @@ the floor by about 12 dB. The bridged runs would count the RF source's noise
 divide it down, so the bench scales the source's share of the floor by that
 divider, measured with AC runs at the LO (0.437 at typical on the schematic).
 A noise source whose name is not on the bench's lists of the kit's flicker
-and white sources stops it.
+and white sources stops it. Every frozen point goes straight to gmin stepping
+in steps of 3, and a point that fails there is solved once more, with all its
+noise runs, in steps of 10 (the bench prints retried_instants); a point that
+fails twice stops the bench.
 The bench prints corner_khz for each path for the flicker rows, and
 corner_i_khz and corner_q_khz once each, which the mismatch rows hold at
 slow_hot over 5 seeds.
@@ -308,15 +356,21 @@ sides face base sides and collector sides face collector sides, and a frame of
 surrounds the array. Row tracks run in Metal3 and the straps that gather them
 in Metal4. The p and n straps of each pair sit at mirrored positions about the
 quad's centre line, and the order of the two tracks of each pair changes from
-row to row. The two quads sit side by side, 45.6 um apart centre to centre,
+row to row. The two quads sit side by side, 44.56 um apart centre to centre,
 with a vss shield from Metal1 to Metal4 between them, and the LO of each quad
-enters from below at its own centre line.
+enters from below at its own centre line. Above each quad, in a ring of its
+own, sit the path's two clamp devices, abutting, the second turned by 180
+degrees, so that each is placed alike against the output tracks between
+them. The core is 86.38 by 127.06 um.
 
 Each load is ten strips of rppd, 3 um wide and 69.2 um long. The outer two are
 dummies with both ends on vdd. The inner eight are wired ABBAABBA, so that
 each resistor is four strips in parallel (the 12 um of the schematic) and both
 share one centroid. LVS merges the parallel strips and instances and drops the
-shorted dummies.
+shorted dummies. The script reads the loads' width and length from
+circuits/load.spice and every position from the generated cells and the sizes,
+so a load of another length draws and passes LVS unchanged (doc/design_notes.rst,
+"A load length the script did not know").
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -326,6 +380,41 @@ shorted dummies.
 | eq_p, eq_n, loq_p, loq_n | Metal4 | bottom edge, under the Q quad |
 | i_p, i_n, q_p, q_n | Metal3 | left ends of the output tracks between each quad and its load |
 
+Every wire that carries DC is sized for the largest current that any bench
+draws through it, against the kit's limits for 11 years at 105 C ("SG13G2
+Process Specification", section 2.15, Maximum Current Densities): 1 mA per um
+of Metal1, 2 mA per um of Metal2 to Metal4, 0.4 mA per via cut. The overdrive
+bench draws the most, up to ODIDD mA from vdd at fast_hot (the CI run in
+the results above), and the script sizes each net for a current above the
+largest it carries, writes each current once and derives each width from it:
+
+| Net | Sized for | Layer | Drawn | Least the limit allows |
+|---|---|---|---|---|
+| vdd pin and rail | 4.5 mA | Metal3 | 2.25 um | 2.25 um |
+| vdd from the rail to each load's strip heads | 0.625 mA a strip | Via2 | 2 cuts | 2 cuts |
+| i_p, i_n, q_p, q_n output tracks | 2.5 mA | Metal3 | 1.25 um | 1.25 um |
+| collector straps | 2.5 mA | Metal4 | 1.25 um, 9 Via3 cuts | 1.25 um, 7 cuts |
+| collector row tracks | 0.625 mA | Metal3 | 0.32 um | 0.32 um |
+| load strip taps | 0.625 mA | Metal2 | 0.32 um | 0.32 um |
+| collector stubs of each device | 0.625 mA | Metal2 | 0.70 um (for its cuts) | 0.32 um |
+| ei_p, ei_n, eq_p, eq_n emitter straps | 2.0 mA | Metal4 | 1.0 um | 1.0 um |
+| emitter row tracks | 0.5 mA | Metal3 | 0.25 um | 0.25 um |
+| clamp collector-base bar | 0.6 mA | Metal1 | 0.60 um | 0.60 um |
+| clamp landing | 0.6 mA | Metal2 | 0.30 um | 0.30 um |
+
+`make layout-test` (part of `make test`) reads the GDS with KLayout
+(tests/layout_checks.py, with the nets traced by tests/layout_nets.py) and
+asserts what the script claims: two quads of four switches of four instances,
+equal centroids of the four switches of each quad and of the two resistors of
+each load to a grid step, every row and column of a quad holding each switch
+once, every frame position a dummy with its rows alternating in orientation,
+every npn13G2 with shorted terminals on vss alone, the clamps across each
+output pair placed alike, and every width and cut count of the table above
+against the limit for its current. tests/layout_mutants.py then draws each
+deliberate layout bug of tests/layout_bugs in a copy (each switch in one
+column, a dummy's terminals on ei_p, the vdd rail 0.6 um wide) and requires
+the test that names it to fail.
+
 `signoff run signoff/mixer_core.toml` holds the drawn core to zero DRC
 errors in the kit's deck, an LVS match and its extraction (capacitance only),
 and runs its vce row on the bench `benches/core/conversion.sp`: the whole
@@ -333,15 +422,16 @@ mixer around the extracted core, at 0 and +6 dBm LO and with en low. The
 planted fault `tests/faults/collector_on_wrong_load.patch` lands the n
 collector strap of each quad on the p output track, and LVS catches it.
 
-The wiring capacitance below comes from `signoff extract` of the layout
-(Magic, capacitance only). No coupling was extracted between any net of the I
-quad and any net of the Q quad.
+The wiring capacitance below comes from Magic's extraction of the layout
+(capacitance only), read from the netlist that `signoff sim` simulated in the
+flicker bench at typical on 2026-12-22. No coupling was extracted between any
+net of the I quad and any net of the Q quad.
 
 | Net pair | p to n | p total | n total | p to vss | n to vss |
 |---|---|---|---|---|---|
-| loi_p, loi_n (and loq) | 12.70 fF | 23.93 fF | 23.93 fF | 3.41 fF | 3.41 fF |
-| ei_p, ei_n (and eq) | 19.55 fF | 34.42 fF | 34.44 fF | 4.22 fF | 4.22 fF |
-| i_p, i_n (and q) | 14.57 fF | 31.28 fF | 30.60 fF | 8.97 fF | 8.20 fF |
+| loi_p, loi_n (and loq) | 17.90 fF | 28.41 fF | 28.36 fF | 3.19 fF | 3.19 fF |
+| ei_p, ei_n (and eq) | 17.55 fF | 31.80 fF | 31.78 fF | 4.01 fF | 4.00 fF |
+| i_p, i_n (and q) | 28.21 fF | 46.77 fF | 46.81 fF | 10.32 fF | 10.65 fF |
 
 The figures of the whole mixer around the extracted core are those of the
 results table above.
