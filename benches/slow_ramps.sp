@@ -20,12 +20,14 @@ ren en_source en 1k
 vgrid grid 0 pwl(0 0 2n 0) r=0 td={ramp}
 rgrid grid 0 1meg
 
-* Backward Euler and up to 100 iterations a time point carry both ramps
-* through. With second-order gear both stopped on 'Timestep too small' below
-* 0.9 V of supply, where the reference wakes up, and with 10 iterations the
-* 1 ms ramp once stopped near 1.25 V. doc/slow_ramps.rst lists every setting
-* tried.
-.options maxord=1 itl4=100
+* Backward Euler, up to 100 iterations a time point and 100 pS of gmin carry
+* both ramps through. With second-order gear both stopped on 'Timestep too
+* small' below 0.9 V of supply, where the reference wakes up, with 10
+* iterations the 1 ms ramp once stopped near 1.25 V, and without the gmin the
+* 100 us ramp at fast_hot stopped near 0.93 V in an output clamp. The gmin
+* is far below the microamperes that the reference starts with.
+* doc/slow_ramps.rst lists every setting tried.
+.options maxord=1 itl4=100 gmin=1e-10
 
 .save i(vdd) v(vdd) v(en) v(i_p) v(i_n) v(q_p) v(q_n)
 .save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)

@@ -327,9 +327,9 @@ third-order term from a sweep of one tone with the LO off. `make datasheet`
 fits the fall of the gain with LO power to the transistors at +6 dBm LO, and
 `make noise-spectrum` fits the noise to the flicker bench's estimate. The
 planted fault `tests/faults/coupling_cap_tenth.patch` draws the RF coupling
-capacitors a tenth of their size. The model's transconductance falls from
-4.34 to 2.98 mS and its gain to 7.19 dB at typical, and the own row
-model_gain_min (the model's gain at least 8 dB at every corner) catches it.
+capacitors a tenth of their size. The model's gain then falls to FAULTGAIN
+at typical in the fault run of CI (FAULTRUN), and the own row model_gain_min
+(the model's gain at least 8 dB at every corner) catches it.
 
 ## Layout of the core
 
