@@ -152,7 +152,7 @@ and every run that failed:
 |---|---|---|---|
 | `make iip3` | two-tone IIP3 of the model at each corner, and the same two tones on the transistors at typical | doc/iip3.rst | 21 CPU-minutes, of which 319 s the transistor run |
 | `make noise-spectrum` | the model's output noise from 10 Hz to 100 MHz at each corner, nominal and 3 mismatch seeds, fitted to the flicker estimate | doc/noise_spectrum.rst | 54 CPU-minutes |
-| `make slow-ramps` | start-up of the transistors, core extracted, on supply ramps of 100 us and 1 ms from zero with en following vdd, at each corner, two runs at a time | doc/slow_ramps.rst | SLOWCPU CPU-minutes |
+| `make slow-ramps` | start-up of the transistors, core extracted, on supply ramps of 100 us and 1 ms from zero with en following vdd, at each corner, two runs at a time | doc/slow_ramps.rst | 50 CPU-minutes |
 | `make datasheet` | the model bench at each corner and the model's sweeps of LO power and RF level at typical, then the datasheet's tables and pictures over the sign-off run in `SIGNOFF_RUN` | doc/datasheet_figures.rst | 9 CPU-minutes |
 
 The pages of `make iip3`, `make noise-spectrum` and `make flicker-seeds`
@@ -268,37 +268,45 @@ corner_i_khz and corner_q_khz once each, which the mismatch rows hold at
 slow_hot over 5 seeds.
 
 User CPU time of one run of each bench at the typical corner, without
-mismatch, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 on
-this 8-core machine, with the other benches of the table running beside it.
-The CI column multiplies it by the runs that CI makes of the bench (corners,
-mismatch seeds and the planted fault's reruns). With the unit tests (about 2
-CPU-minutes) these come to about 85 CPU-minutes; the CI run of dfea01b took
-71.7. The column before is the landed CI run
-before the core was drawn, summed over its corners and seeds. The model bench
-took 72 s at typical with nothing beside it.
+mismatch, measured with `/usr/bin/time` around `signoff sim` on 2026-12-22:
+"before" is commit 2138cfb, before the repairs of the safe operating area,
+and "after" is this circuit (the tree of commit d639c0f with the fixture's
+noopiter), each with the core extracted, and the schematic column the same
+circuit with `--schematic`. All of them ran eight at a time on this 8-core
+machine with `make slow-ramps` beside them, so each reads about twice what
+it would alone (compression read 70 s at typical on a quieter machine
+before), and the columns are for comparing with each other. The CI column
+multiplies the "after" time by the runs that CI makes of the bench (corners,
+mismatch seeds and the planted faults' reruns). The flicker bench grew most,
+by half, because every frozen point now goes through gmin stepping; the
+overdrive bench is new. The CI run itself is measured whole in the section
+on setup above.
 
-| Bench | What it runs | Extracted core, typical | Schematic, typical | Runs in CI | CI, CPU-minutes | Before, CPU-minutes |
+| Bench | What it runs | Before, extracted core | After, extracted core | After, schematic | Runs in CI | CI, CPU-minutes at this load |
 |---|---|---|---|---|---|---|
-| function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 33 s | 24 s | 5 | 2.8 | 14 |
-| conversion | 150 ns at 0 and +6 dBm LO, 100 ns of strong RF, 60 ns with en low | 122 s | 101 s | 5 | 10.2 | 32 |
-| quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 97 s | 75 s | 5 | 8.1 | 36 |
-| offset | 54 ns with the RF idle | 12 s | 10 s | 21 (20 seeds) | 4.3 | 21 |
-| supply | 75 ns running and 75 ns with en low | 27 s | 20 s | 1 | 0.5 | 2 |
-| startup | 100 ns and 10 us supply ramps and an en edge, 1 ns steps | 24 s | 17 s | 10 (5 for the fault) | 4.0 | 7 |
-| compression | 70 ns at each of -40, -16, -12 and -8 dBm | 70 s | 54 s | 5 | 5.8 | 43 |
-| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 128 s | 22 s | 10 (5 seeds at slow_hot) | about 21 | 71 |
-| model | block runs with the LO off (operating point, DC sweeps, AC), 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model at 0 and +6 dBm LO | 72 s | | 10 (5 for the fault) | about 15 | |
-| conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low | 36 s | | 5 | 3.0 | |
-| ptat_ref | block bench: ramps, en edges and load steps | 8 s | | 0 | | |
-| lo_ppf | block bench: the filter into both quads | 11 s | | 0 | | |
-| rf_gm | block bench: both transconductors into the quads | 20 s | | 0 | | |
+| function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 76 s | 88 s | 49 s | 5 | 7.3 |
+| conversion | 150 ns at 0 and +6 dBm LO, 100 ns of strong RF, 60 ns with en low | 284 s | 317 s | 196 s | 5 | 26.4 |
+| overdrive | +6 dBm LO at 2.40 and at 2.48 GHz, 260 ns each with the RF stepped from -8 to -4 to 0 dBm |  | 447 s | 345 s | 5 | 37.2 |
+| quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 228 s | 245 s | 147 s | 5 | 20.4 |
+| offset | 54 ns with the RF idle | 30 s | 30 s |  | 21 (20 seeds) | 10.4 |
+| supply | 75 ns running and 75 ns with en low | 56 s | 69 s | 42 s | 1 | 1.2 |
+| startup | 100 ns and 10 us supply ramps, en edges, four supply dips and a 125 mV step, 1 ns steps | 51 s | 93 s | 65 s | 10 (5 for the fault) | 15.5 |
+| compression | 70 ns at each of -40, -16, -12 and -8 dBm | 168 s | 180 s | 106 s | 5 | 15.0 |
+| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 235 s | 347 s | 281 s | 10 (5 seeds at slow_hot) | 57.8 |
+| model | block runs with the LO off, 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model at 0 and +6 dBm LO | 106 s | 126 s |  | 10 (5 for the fault) | 21.0 |
+| conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low | 80 s | 91 s |  | 5 | 7.6 |
+| ptat_ref | block bench: ramps, en edges and load steps | 20 s | 25 s |  | 0 |  |
+| undervoltage | block bench: the supply swept down to 1.6 V and back in 20 us each way |  | 24 s |  | 0 |  |
+| lo_ppf | block bench: the filter into both quads, not run again | | | | 0 | |
+| rf_gm | block bench: both transconductors into the quads, not run again | | | | 0 | |
 
-Each offset seed needs the 50 ns of settling that the specification allows
-before its window of ten LO periods. The flicker bench took 219 s at typical
-before its signs came from its own noise runs. On the extracted core it costs
-several times the schematic's, because the extraction gives each rppd body a
-net of its own and adds the core's 40 dummies. The block benches are for
-`signoff sim` only, and no row uses them.
+The CI column adds up to 220 CPU-minutes at this load, before the
+unit and layout tests and the checks of DRC, LVS and extraction. Each offset
+seed needs the 50 ns of settling that the specification allows before its
+window of ten LO periods. On the extracted core a bench costs more than on
+the schematic, because the extraction gives each rppd body a net of its own
+and adds the core's 40 dummies. The block benches are for `signoff sim`
+only, and no row uses them.
 
 ## The Verilog-A model
 
