@@ -116,6 +116,7 @@ SLOW_RAMP_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 SLOW_RAMP_SIM = signoff sim $(CONFIG) slow_ramps --corner $(subst $(space),$(comma),$(SLOW_RAMP_CORNERS)) -j 2 --out build/slow_ramps/runs
 slow-ramps: $(VENV)/installed layout
 	mkdir -p build/slow_ramps
+	python3 -m meas.slow_ramps revision build/slow_ramps
 	status=0; \
 	/usr/bin/time -f "%U %S" -o build/slow_ramps/cpu.txt $(SLOW_RAMP_SIM) || status=$$?; \
 	python3 -m meas.slow_ramps page build/slow_ramps doc/slow_ramps.rst "$$(date +%Y-%m-%d)" "$(SLOW_RAMP_SIM)" $(SLOW_RAMP_CORNERS) || status=$$?; \

@@ -169,7 +169,7 @@ def page(corners, runs, options, attempts, command, day, revision, cpu):
         "---------------",
         "",
         f"``make slow-ramps`` ran ``{command}``",
-        f"on {day} at commit {revision}, two runs at a time, and then wrote this page",
+        f"on {day} at commit {revision}, and then wrote this page",
         "from the runs' logs. Each run takes both ramps in benches/slow_ramps.sp,",
         "and meas/slow_ramps.py measures them.",
     ]
@@ -255,6 +255,18 @@ def page(corners, runs, options, attempts, command, day, revision, cpu):
     return "\n".join(lines), failures
 
 
+def run_revision(out):
+    """The commit that the runs were made at, as make slow-ramps recorded it before them."""
+    path = os.path.join(out, "revision.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing, so the page cannot say which commit ran")
+    with open(path) as handle:
+        revision = handle.read().strip()
+    if not revision:
+        raise MeasureError(f"{path} is empty")
+    return revision
+
+
 def write_page(out, rst, day, command, corners):
     """Read the runs of make slow-ramps under `out`, write the page, and list the failures."""
     runs, options = {}, []
@@ -266,7 +278,7 @@ def write_page(out, rst, day, command, corners):
             runs[corner] = str(error)
         options += [option for option in run_options(folder) if option not in options]
     cpu = cpu_seconds(os.path.join(out, "cpu.txt"))
-    text, failures = page(corners, runs, options, read_attempts(), command, day, commit(), cpu)
+    text, failures = page(corners, runs, options, read_attempts(), command, day, run_revision(out), cpu)
     with open(rst, "w") as handle:
         handle.write(text)
     return failures
@@ -274,7 +286,10 @@ def write_page(out, rst, day, command, corners):
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:2] == ["page"]:
+        if sys.argv[1:2] == ["revision"]:
+            with open(os.path.join(sys.argv[2], "revision.txt"), "w") as handle:
+                handle.write(commit() + "\n")
+        elif sys.argv[1:2] == ["page"]:
             if len(sys.argv) < 7:
                 raise MeasureError("usage: meas.slow_ramps page OUT RST DAY COMMAND CORNER...")
             failed = write_page(sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], sys.argv[6:])

@@ -148,3 +148,13 @@ def test_run_with_short_post_log_is_failed(tmp_path, monkeypatch, capsys):
 def test_attempts_on_record_are_read():
     rows = slow_ramps.read_attempts()
     assert rows and all(row["corner"] and row["cpu_s"] for row in rows)
+
+
+def test_page_names_the_commit_that_the_runs_were_made_at(tmp_path):
+    with pytest.raises(MeasureError, match="revision.txt is missing"):
+        slow_ramps.run_revision(str(tmp_path))
+    (tmp_path / "revision.txt").write_text("")
+    with pytest.raises(MeasureError, match="is empty"):
+        slow_ramps.run_revision(str(tmp_path))
+    (tmp_path / "revision.txt").write_text("abc1234\n")
+    assert slow_ramps.run_revision(str(tmp_path)) == "abc1234"
