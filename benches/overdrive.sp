@@ -17,9 +17,9 @@ ren en_source en 1k
 .save v(xdut.ei_p) v(xdut.ei_n) v(xdut.eq_p) v(xdut.eq_n)
 .save v(xdut.xref.e1) v(xdut.xref.b2)
 
-* RF at -8 dBm from the start, -4 dBm from 100 ns and 0 dBm from 180 ns. The
-* bases settle 50 ns after the operating point and 30 ns after each step,
-* and each level then holds one period of the 20 MHz output.
+* RF at -8 dBm from the start, -4 dBm from 70 ns and 0 dBm from 140 ns. The
+* bases settle 20 ns after the operating point and after each step, and each
+* level then holds one period of the 20 MHz output.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,9 +27,9 @@ set wr_vecnames
 alterparam f_lo = 2.40g
 alterparam f_rf = 2.42g
 reset
-stop when time = 100n
-stop when time = 180n
-tran 10p 260n 49.9n 10p
+stop when time = 70n
+stop when time = 140n
+tran 10p 210n 19.9n 10p
 alter @vrf_p[sin] = [ 0 0.399052 2.42g ]
 alter @vrf_n[sin] = [ 0 -0.399052 2.42g ]
 resume
@@ -41,9 +41,9 @@ wrdata overdrive_2.40.txt all
 alterparam f_lo = 2.48g
 alterparam f_rf = 2.50g
 reset
-stop when time = 100n
-stop when time = 180n
-tran 10p 260n 49.9n 10p
+stop when time = 70n
+stop when time = 140n
+tran 10p 210n 19.9n 10p
 alter @vrf_p[sin] = [ 0 0.399052 2.50g ]
 alter @vrf_n[sin] = [ 0 -0.399052 2.50g ]
 resume

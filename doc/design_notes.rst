@@ -514,3 +514,41 @@ stays near its value in the next. Twenty seeds fix a standard deviation to
 about 16 percent, so each of these moves lies within two standard errors of
 sampling alone; we read them as sampling and not as a design change, and the
 rows keep their 20 seeds.
+
+Frozen points and block runs at the hot corners
+-----------------------------------------------
+
+The CI run of commit f9c6593 (clean clone, 2026-12-22) failed the flicker
+bench at slow_hot and fast_hot and the model bench at slow_hot, fast_hot and
+fast_cold. At slow_hot 53 of 64 frozen points failed both gmin steps of 3
+and of 10, in every mismatch seed too, and the model's block runs lost their
+operating point. Runs of the slow_hot frozen points alone (64 operating
+points a deck, from that run's netlists) found the cause:
+
+- gmin steps of 2, 3, 5 and 10, gmin of 1e-10 and 1e-11, itl1=1000,
+  gshunt, pivrel and the first Newton iteration left on converged 3 to 26
+  points of 64, and source stepping none (a singular matrix at the zero-bias
+  dummies);
+- without the output clamps, or without the dummies, 5 to 10 points;
+- with the npn13G2 self-heating off everywhere, 36 points;
+- without the undervoltage detector, 64 points in 12 s, without only the
+  switch from its output to hold, 63 of 63, and without the LO feed
+  pull-ups, 64 in 13 s.
+
+So during gmin stepping the detector trips, hold falls, and the pull-ups
+drive the LO feed and the quad bases to vdd, where the solution runs into
+NaN. The circuit is right: the detector holds its state in every transient
+bench at every corner. The frozen points and the block runs now come from a
+transient of 1.5 us from zero (ngspice's optran), which found all 64 points
+at slow_hot and fast_hot and the same supply current as gmin stepping to 5
+ppm where both converged. It then stopped on a singular matrix at the
+dummies in 8 of 336 solves at typical and ran into the VBIC thermal NaN in
+about one solve in ten at 85 C with mismatch, so those decks leave out the
+instances whose terminals all sit on one net, turn off the npn13G2
+self-heating, and add 100 pS across each junction. A point that still fails
+is solved again with finer steps. The 1 F bridges of the white-floor runs
+cannot be charged by a transient, so each became a DC source holding the
+flicker run's voltage across its coupling capacitor, in series with a
+noiseless resistor. The switching curve, which a DC sweep had given, is now
+31 operating points a quad, and the DC sweep's point with both outputs equal
+at fast_cold, which had failed the tanh fit by 18 percent, is gone with it.

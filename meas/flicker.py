@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import flickermath, tone
-from .netlist import leaf_instances, netlist_kind
+from .netlist import leaf_instances, netlist_kind, frozen_netlist
 from .rawfile import read_raw
 from .running import require_running
 from .simulator import FAILURES, environment, ngspice
@@ -34,21 +34,27 @@ FROZEN_TOLERANCE = 0.05
 SIGN_TOLERANCE_DB = 0.1
 # instants at which the RF divider is measured
 DIVIDER_INSTANTS = 8
-# Newton's iteration from the nodesets failed at every frozen point above
-# 50 C (VBIC self-heating), and since the undervoltage detector at some
-# points at 27 C too, where it ran into NaN and each point then took a
-# minute of failed source stepping. So every deck goes straight to gmin
-# stepping, in steps of 3, which finds the same points in about a second.
-# Even so, two points of 64 at typical ran into NaN on that path, and each
-# found its point with steps of 10. Such points are solved once more in a
-# deck of their own with steps of 10, and a point that fails there too
-# stops the bench. Source stepping and the transient operating point never
-# rescued a point, and cost about 40 s each time one failed, so both are off
-# (the optran command: no first iteration, gmin stepping, no source
-# stepping, no transient).
-FIRST_OPTION = ".option gminfactor=3 noopiter"
-RETRY_OPTION = ".option gminfactor=10 noopiter"
-OP_STEPS = "optran 0 1 0 0 0 0"
+# How each frozen operating point is found: an option line and the optran
+# command (first iteration, gmin stepping, source stepping, step, stop, ramp).
+# Gmin stepping ran into NaN at most frozen points at slow_hot and fast_hot
+# once the undervoltage detector was in: during the steps the detector trips,
+# hold falls and the LO feed pull-ups drive the quad bases to vdd. A transient
+# from zero, the way the circuit powers up, finds those points, and the same
+# supply current as gmin stepping to 5 ppm where both converge. Without a
+# larger gmin it stopped on a singular matrix at the zero-bias dummies in 8 of
+# 336 solves at typical; 100 pS across each junction, under 0.1 nA at the
+# operating point, cleared that. A point that fails is solved once more with a
+# finer transient, in a deck of its own, and a point that fails there too
+# stops the bench.
+FIRST_SOLVE = (".option noopiter gmin=1e-10", "optran 0 0 0 20n 1.5u 0")
+RETRY_SOLVE = (".option noopiter gmin=1e-10", "optran 0 0 0 5n 1u 0")
+# A bridge across each RF coupling capacitor: a DC source that holds the
+# frozen point's voltage across it, in series with a noiseless resistor that
+# is 1e15 ohm in the flicker runs and 1 mohm in the floor runs. A 1 F bridge
+# would be the same in DC, but the transient that finds the operating point
+# cannot charge it.
+BRIDGE_OPEN = 1e15
+BRIDGE_SHORT = 1e-3
 SIGN_PROBE = "sgn"
 # bench parts that belong to the next stage, not to the mixer
 EXCLUDED = ("rvga",)
@@ -263,8 +269,10 @@ def alter_holds(row):
     return [f"alter @v.xdut.vhold_{base}[dc] = {value:.9e}" for base, value in zip(BASES, row)]
 
 
-def frozen_state(instant):
+def frozen_state(instant, bridges):
     lines = ["op", "let frozen_idd = -i(vdd)", "let frozen_vdd = v(vdd)"]
+    for index, (pin, gate) in enumerate(bridges):
+        lines += [f"let across{index} = v({pin}) - v({gate})", f'set across_{instant}_{index} = "$&across{index}"']
     lines += [f"let frozen_{net} = v({net})" for pins in OUTPUTS.values() for net in pins]
     values = " ".join(f"$&frozen_{net}" for net in ["idd", "vdd", *(net for pins in OUTPUTS.values() for net in pins)])
     return lines + [f'echo "frozen {instant} {values}"', "destroy all"]
@@ -283,25 +291,32 @@ def divider(variant, instant, groups):
     return lines + ["destroy all"]
 
 
-def noise_pass(directory, held, holds, groups, starts, pairs, instants, option, name):
+def noise_pass(directory, held, holds, groups, starts, pairs, instants, solve, name):
     """One deck: at each of the instants, the open RF coupling for the flicker
     and the bridged coupling for the white floor, each with its operating
     point. Returns what ngspice printed, without judging it."""
+    netlist = os.path.join(directory, "frozen_cells.spice")
+    frozen_netlist(environment("SIGNOFF_NETLIST"), netlist)
     lines = deck_head("flicker: frozen-phase noise", held, 0) + starts
+    lines = [f".include {netlist}" if line == f".include {environment('SIGNOFF_NETLIST')}" else line for line in lines]
+    option, steps = solve
     lines += [option]
     bridges = [(pin, gate) for _, *gates in groups for pin, gate in zip(RF_PINS, gates)]
-    lines += [f"cbridge{index} {pin} {gate} 1e-18" for index, (pin, gate) in enumerate(bridges)]
+    for index, (pin, gate) in enumerate(bridges):
+        lines += [f"vbridge{index} {pin} bridge{index} dc 0", f"rbridge{index} bridge{index} {gate} {BRIDGE_OPEN:g} noisy=0"]
     lines += sign_probes(pairs)
-    lines += [".control", OP_STEPS, "set filetype=binary", "alter @vrf_p[acmag] = 1"]
+    lines += [".control", steps, "set filetype=binary", "alter @vrf_p[acmag] = 1"]
     step = max(1, len(holds) // DIVIDER_INSTANTS)
     for variant, sweep in (("flicker", FLICKER_SWEEP), ("floor", FLOOR_SWEEP)):
         if variant == "floor":
-            lines += [f"alter cbridge{index} = 1" for index in range(len(bridges))]
+            lines += [f"alter rbridge{index} = {BRIDGE_SHORT:g}" for index in range(len(bridges))]
         for instant in instants:
             lines += alter_holds(holds[instant])
-            # the bridges carry no DC, so the floor runs find the same operating points
             if variant == "flicker":
-                lines += frozen_state(instant)
+                lines += frozen_state(instant, bridges)
+            else:
+                # each bridge holds the flicker run's DC voltage, so the floor runs find the same point
+                lines += [f"alter @vbridge{index}[dc] = $across_{instant}_{index}" for index in range(len(bridges))]
             if instant % step == 0:
                 lines += divider(variant, instant, groups)
             for output, (positive, negative) in OUTPUTS.items():
@@ -367,14 +382,14 @@ def frozen_noise(directory, held, holds, groups, starts, pairs):
     printed lines of both decks and the retried instants, and fails if any
     instant fails twice or a deck fails on anything but its instants."""
     everything = list(range(len(holds)))
-    first = noise_pass(directory, held, holds, groups, starts, pairs, everything, FIRST_OPTION, "frozen_noise")
+    first = noise_pass(directory, held, holds, groups, starts, pairs, everything, FIRST_SOLVE, "frozen_noise")
     failed = failed_instants(directory, first, everything)
     text = first
     if failed:
-        retry = noise_pass(directory, held, holds, groups, starts, pairs, failed, RETRY_OPTION, "frozen_retry")
+        retry = noise_pass(directory, held, holds, groups, starts, pairs, failed, RETRY_SOLVE, "frozen_retry")
         again = failed_instants(directory, retry, failed)
         if again:
-            raise MeasureError(f"frozen points {again} failed with gmin steps of 3 and of 10; see frozen_retry.log")
+            raise MeasureError(f"frozen points {again} failed with transients of 20 ns and 5 ns steps; see frozen_retry.log")
         judge_log(directory, "frozen_retry.log", retry)
         text = without_instants(first, failed) + "\n" + retry
     else:

@@ -9,6 +9,7 @@ import numpy as np
 from scipy import optimize
 
 from . import mixer, simulator, tone, tran
+from .netlist import frozen_netlist
 from .running import require_running
 from .waveform import MeasureError, read_table, report, run_dir
 
@@ -16,6 +17,14 @@ F_LO = 2.44e9
 F_RF = F_LO + tran.F_IF
 # one period of the 20 MHz output, after the conversion bench's 49 ns
 WINDOW = (50e-9, 100e-9)
+# The switching curve: with a DC test current across each quad's emitters,
+# the p base moved against the n base, each point found by a transient from
+# zero as in benches/model/blocks.sp. A point that fails is solved again with
+# finer steps, and one that fails every time stops the bench.
+SWITCH_DRIVES = [round(-0.3 + 0.02 * step, 2) for step in range(31)]
+SWITCH_POINTS = len(SWITCH_DRIVES)
+SWITCH_CURRENT = 50e-6
+SWITCH_SOLVES = ("optran 0 0 0 20n 1.5u 0", "optran 0 0 0 5n 1u 0", "optran 0 0 0 2n 1u 0")
 BASES = ["loi_p", "loi_n", "loq_p", "loq_n"]
 PATHS = {"i": ("i_p", "i_n", "loi_p", "loi_n"), "q": ("q_p", "q_n", "loq_p", "loq_n")}
 DECKS = os.path.join("benches", "model")
@@ -92,9 +101,13 @@ def write_deck(directory, name):
     """A deck of benches/model with the run's header, netlist and project root put in."""
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
+    netlist = simulator.environment("SIGNOFF_NETLIST")
+    if name == "blocks.sp":
+        netlist = os.path.join(directory, "blocks_cells.spice")
+        frozen_netlist(simulator.environment("SIGNOFF_NETLIST"), netlist)
     for token, value in (
         ("$SIGNOFF_HEADER", simulator.environment("SIGNOFF_HEADER")),
-        ("$SIGNOFF_NETLIST", simulator.environment("SIGNOFF_NETLIST")),
+        ("$SIGNOFF_NETLIST", netlist),
         ("$ROOT", os.getcwd()),
     ):
         text = text.replace(token, value)
@@ -137,6 +150,60 @@ def echoed(text):
             raise MeasureError(f"not a finite number: {line.strip()}")
         found.setdefault(words[1], {})[words[2]] = values
     return found
+
+
+def switching_curve(found, path):
+    """Drive and differential output of a quad's switching points, in drive order."""
+    points = found.get(f"switch_{path}", {})
+    if len(points) != SWITCH_POINTS or any(len(values) != 3 for values in points.values()):
+        raise MeasureError(f"{len(points)} switching points of path {path}, {SWITCH_POINTS} of three values expected")
+    rows = sorted(points.values())
+    drive = np.array([row[0] for row in rows])
+    return drive, np.array([row[1] - row[2] for row in rows])
+
+
+def switch_points(directory):
+    """Every point of both switching curves: {f"switch_{path}": {drive: [drive, v_p, v_n]}}."""
+    with open(os.path.join(directory, "blocks.sp")) as handle:
+        head = handle.read().split("\n.control\n")[0]
+    found = {}
+    missing = [(path, drive) for path in PATHS for drive in SWITCH_DRIVES]
+    for attempt, steps in enumerate(SWITCH_SOLVES):
+        lines = [head, ".control", steps]
+        # the transient runs the source's sin() form, so its offset carries the current too
+        for path in PATHS:
+            lines += [
+                f"alter @i.xdut.iinj_{path}[dc] = {SWITCH_CURRENT:g}",
+                f"alter @i.xdut.iinj_{path}[sin] = [ {SWITCH_CURRENT:g} 0 {F_RF:g} ]",
+            ]
+        for path, drive in missing:
+            positive, negative, base, _ = PATHS[path]
+            lines += [
+                f"alter @v.xdut.vhold_{base}[dc] = {drive:g}",
+                "op",
+                f'echo "model switch_{path} {drive:.2f} {drive:g} $&v({positive}) $&v({negative})"',
+                "destroy all",
+                f"alter @v.xdut.vhold_{base}[dc] = 0",
+            ]
+        name = f"switch_points_{attempt}.sp"
+        with open(os.path.join(directory, name), "w") as handle:
+            handle.write("\n".join(lines + [".endc", ".end"]) + "\n")
+        # ngspice exits with 1 once an operating point has failed; missing points are retried
+        text = simulator.ngspice(directory, name, name.replace(".sp", ".log"), failures=(), exit_codes=(0, 1))
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) != 6 or words[0] != "model" or not words[1].startswith("switch_"):
+                continue
+            try:
+                values = [float(word) for word in words[3:]]
+            except ValueError:
+                continue
+            if np.all(np.isfinite(values)):
+                found.setdefault(words[1], {})[words[2]] = values
+        missing = [(path, drive) for path, drive in missing if f"{drive:.2f}" not in found.get(f"switch_{path}", {})]
+        if not missing:
+            return found
+    raise MeasureError(f"switching points {missing} failed with every transient; see switch_points_*.log")
 
 
 def complex_of(found, group, key):
@@ -441,10 +508,10 @@ def block_fit(directory, lo_fall=False):
     model_top(directory)
     text = ngspice(directory, write_deck(directory, "blocks.sp"))
     found = echoed(text)
+    found.update(switch_points(directory))
     curves = []
-    for path, (positive, negative, _, _) in PATHS.items():
-        table = read_table(os.path.join(directory, f"switch_{path}.txt"), [f"v({positive})", f"v({negative})"])
-        curves.append((table["v-sweep"], table[f"v({positive})"] - table[f"v({negative})"]))
+    for path in PATHS:
+        curves.append(switching_curve(found, path))
     params = fit_blocks(found, curves)
     references = [reference_run(directory, "reference.sp", "reference.txt")]
     params["v_c"] = 1e3

@@ -133,3 +133,36 @@ def netlist_kind(cells_path, cell="mixer_core"):
     if not re.search(rf"(?im)^\.subckt\s+{cell}\s", cells):
         raise MeasureError(f"{cells_path} holds no {cell}")
     return "extracted core" if re.search(rf"(?im)^\*\s*{cell}, extracted\b", cells) else "schematic"
+
+
+def frozen_netlist(source, target):
+    """Copy a netlist for operating points found by a transient from zero:
+    without the instances whose every terminal is on one net, and with the
+    npn13G2 self-heating off.
+
+    The drawn core's dummies carry no current and pass no noise to any other
+    net, and at zero bias they left the matrix singular. The VBIC thermal node
+    ran into NaN at 85 C in about one solve in ten, in the quads, the clamps
+    and the reference alike, where it would raise a device by 1 to 2 K.
+    Returns how many instances were left out.
+    """
+    kept, dropped, skipping = [], 0, False
+    with open(source) as handle:
+        for line in handle:
+            words = line.split()
+            if skipping and line.startswith("+"):
+                continue
+            skipping = False
+            if words and words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                nets, cell = plain[:-1], plain[-1:]
+                if len(nets) > 1 and len(set(nets)) == 1:
+                    dropped += 1
+                    skipping = True
+                    continue
+                if cell and cell[0].lower() == "npn13g2":
+                    line = line.rstrip("\n") + " selft=0\n"
+            kept.append(line)
+    with open(target, "w") as handle:
+        handle.writelines(kept)
+    return dropped

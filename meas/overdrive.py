@@ -7,7 +7,7 @@ from .waveform import MeasureError, report
 
 # LO frequency of each record, and the window of each RF level in dBm available
 LO_FREQUENCIES = {"2.40": 2.40e9, "2.48": 2.48e9}
-LEVELS = {-8: (50e-9, 100e-9), -4: (130e-9, 180e-9), 0: (210e-9, 260e-9)}
+LEVELS = {-8: (20e-9, 70e-9), -4: (90e-9, 140e-9), 0: (160e-9, 210e-9)}
 COLUMNS = tran.COLUMNS
 
 

@@ -404,3 +404,13 @@ def test_model_card_refuses_a_missing_or_nan_parameter():
     params["gm1"] = np.nan
     with pytest.raises(MeasureError, match="gm1"):
         model.model_card(params)
+
+
+def test_switching_curve_needs_every_point_in_drive_order():
+    points = {f"{drive:.2f}": [drive, 1.0 + np.tanh(drive / 0.05), 1.0] for drive in model.SWITCH_DRIVES[::-1]}
+    drive, output = model.switching_curve({"switch_i": points}, "i")
+    assert list(drive) == model.SWITCH_DRIVES
+    assert output[0] < 0 < output[-1]
+    del points["0.10"]
+    with pytest.raises(MeasureError, match="30 switching points"):
+        model.switching_curve({"switch_i": points}, "i")

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from meas.netlist import leaf_instances, netlist_kind, npn_terminals
+from meas.netlist import frozen_netlist, leaf_instances, netlist_kind, npn_terminals
 from meas.waveform import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -52,3 +52,26 @@ def test_netlist_kind_without_the_core_or_file_fails(tmp_path):
         netlist_kind(str(cells))
     with pytest.raises(MeasureError, match="no such file"):
         netlist_kind(str(tmp_path / "absent.spice"))
+
+
+def test_frozen_netlist_leaves_out_shorted_instances_and_self_heating(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(
+        ".subckt core vdd vss out\n"
+        "X1 out vdd vss vss npn13g2 nx=1\n"
+        "X2 vss vss vss vss npn13g2 nx=1\n"
+        "X3 vss vss vss\n+ vss npn13g2 nx=1\n"
+        "X4 vdd vdd vss rppd l=69.2u w=3u\n"
+        "xq1 e1 e1 vss vss npn13G2 Nx=1\n"
+        ".ends core\n"
+    )
+    target = tmp_path / "frozen.spice"
+    assert frozen_netlist(source, target) == 2
+    lines = target.read_text().splitlines()
+    assert lines == [
+        ".subckt core vdd vss out",
+        "X1 out vdd vss vss npn13g2 nx=1 selft=0",
+        "X4 vdd vdd vss rppd l=69.2u w=3u",
+        "xq1 e1 e1 vss vss npn13G2 Nx=1 selft=0",
+        ".ends core",
+    ]

@@ -22,7 +22,13 @@ ren en_source en 1k
 iout_i i_p i_n dc 0 ac 0
 iout_q q_p q_n dc 0 ac 0
 
+.option gmin=1e-10
+
 .control
+* Gmin stepping ran into NaN at slow_hot and fast_hot once the undervoltage
+* detector was in, so every operating point comes from a transient of 1.5 us
+* from zero, with 100 pS across each junction.
+optran 0 0 0 20n 1.5u 0
 set wr_singlescale
 set wr_vecnames
 * operating point: supply current, outputs and LO bases
@@ -34,18 +40,7 @@ echo "model op out $&v(i_p) $&v(i_n) $&v(q_p) $&v(q_n)"
 echo "model op bases $&v(xdut.loi_p) $&v(xdut.loi_n) $&v(xdut.loq_p) $&v(xdut.loq_n)"
 destroy all
 
-* switching curve: with a DC test current across each quad's emitters, the p
-* base moved against the n base, by continuation from the operating point
-alter @i.xdut.iinj_i[dc] = 50e-6
-alter @i.xdut.iinj_q[dc] = 50e-6
-dc v.xdut.vhold_loi_p -0.3 0.3 0.02
-wrdata switch_i.txt v(i_p) v(i_n) i(vdd)
-destroy all
-dc v.xdut.vhold_loq_p -0.3 0.3 0.02
-wrdata switch_q.txt v(q_p) v(q_n) i(vdd)
-destroy all
-alter @i.xdut.iinj_i[dc] = 0
-alter @i.xdut.iinj_q[dc] = 0
+* The switching curve is run by meas/model.py, a point at a time.
 
 * transconductor at the RF: differential drive from the source, pins and
 * drains read

@@ -23,7 +23,10 @@ ren en_source en 1k
 .save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 .save i(v.xdut.vdrain_ip) i(v.xdut.vdrain_in) i(v.xdut.vdrain_qp) i(v.xdut.vdrain_qn)
 
+* The transient's own operating point from gmin stepping ran into NaN at
+* slow_hot, so it starts from the end of a 1.5 us transient from zero.
 .control
+optran 0 0 0 20n 1.5u 0
 set wr_singlescale
 set wr_vecnames
 tran 10p 100n 49n 10p

@@ -216,8 +216,8 @@ with a small RF tone, in a strong-signal state (+6 dBm LO, RF at -8 dBm) and
 with en low, and prints the transconductor pairs' drain-source margin above
 saturation (vds_margin_v). The overdrive bench drives +6 dBm of LO at 2.40
 and at 2.48 GHz with the RF 20 MHz above, and steps the RF from -8 to -4 to
-0 dBm available in one run for each LO: 50 ns of settling, then one 50 ns
-window a level with 30 ns of settling after each step. It prints
+0 dBm available in one run for each LO: 20 ns of settling after the
+operating point and after each step, then one 50 ns window a level. It prints
 vce_peak_v, vbc_peak_v and the supply current at each level, and the
 project's row vce_overdrive holds the peak to 1.4 V at every corner. The
 startup bench runs a 100 ns and a 10 us supply ramp, en falling and rising
@@ -259,10 +259,19 @@ the floor by about 12 dB. The bridged runs would count the RF source's noise
 divide it down, so the bench scales the source's share of the floor by that
 divider, measured with AC runs at the LO (0.437 at typical on the schematic).
 A noise source whose name is not on the bench's lists of the kit's flicker
-and white sources stops it. Every frozen point goes straight to gmin stepping
-in steps of 3, and a point that fails there is solved once more, with all its
-noise runs, in steps of 10 (the bench prints retried_instants); a point that
-fails twice stops the bench.
+and white sources stops it. Gmin stepping ran into NaN at most frozen points
+at the hot corners once the undervoltage detector was in, so every frozen
+point is found by a transient of 1.5 us from zero, the way the circuit powers
+up, with 100 pS across each junction. The frozen netlist leaves out the drawn
+core's dummies, whose terminals all sit on vss and which left the matrix
+singular, and turns off the npn13G2 self-heating, whose thermal node ran into
+NaN in about one solve in ten at 85 C (it would raise a device by 1 to 2 K).
+The noise runs keep the kit's models otherwise. A point that fails is solved
+once more, with all its noise runs, by a transient with 5 ns steps (the bench
+prints retried_instants), and a point that fails twice stops the bench. The
+floor runs bridge each coupling capacitor with a DC source that holds the
+flicker run's voltage across it, in series with a noiseless resistor, since
+the transient cannot charge a 1 F bridge.
 The bench prints corner_khz for each path for the flicker rows, and
 corner_i_khz and corner_q_khz once each, which the mismatch rows hold at
 slow_hot over 5 seeds.
@@ -320,9 +329,15 @@ so its Q LO is made with ddt and is in quadrature at 2.44 GHz alone.
 
 The model bench (`meas/model.py`) fits it at each corner from block runs of
 the transistors with the core extracted. With the LO off and the quad bases
-held by DC sources, it takes the operating point, a DC sweep of each quad's
-bases for the tanh, and AC runs of the rf pins, the transconductors' drain
-currents and the output pairs. A 100 ns run with the LO at 0 dBm and a test
+held by DC sources, it takes the operating point, 31 points of each quad's
+switching curve (the p base moved from -0.3 to 0.3 V with 50 uA across the
+emitters) for the tanh, and AC runs of the rf pins, the transconductors' drain
+currents and the output pairs. These block runs find each operating point as
+the flicker bench does, by a transient from zero with the dummies left out
+and the npn13G2 self-heating off, because DC sweeps from gmin stepping ran
+into NaN at slow_hot and fast_hot and once returned a point with both outputs
+equal at fast_cold. A switching point that fails is solved again with 5 ns
+and then 2 ns steps. A 100 ns run with the LO at 0 dBm and a test
 current at the quad emitters then gives the LO at the bases and the share of
 the RF current that reaches the loads. The bench compiles the model, runs it
 in the conversion fixture and prints its gain against that of a 100 ns run of
