@@ -40,59 +40,63 @@ main curves, the Verilog-A model and what was not run or not met.
 
 The figures come from three kinds of run on 2026-12-22, and every one says
 which. The extracted-core columns of the transistor rows are the CI run of
-commit 3eefa01 (`bash .ci/run` in a fresh clone, `signoff run` of both
-configurations, five corners, the mismatch seeds that the rows ask for), which
-gave the same figures as that of e69587d. There the whole mixer is simulated
-with the drawn core from its extraction and the other blocks as schematics.
-The schematic column is `signoff sim ... --corner typical --samples 0
---schematic` of each bench, with every block as its schematic (the core
-without the estimated wire loads that it lost once drawn). The model rows come
-from `signoff sim` of the model bench at each corner, the model fitted from
-block runs of the extracted core (`make datasheet`, commit named in
-doc/datasheet_figures.rst). The worst column is the worst over the five
-corners, with its corner.
+commit 2fd612b (`bash .ci/run` in a fresh clone with an empty HOME, `signoff
+run` of both configurations, five corners, the mismatch seeds that the rows
+ask for). There the whole mixer is simulated with the drawn core from its
+extraction and the other blocks as schematics. signoff's table and
+values.csv label every row of iqmixer.toml "schematic", because that
+configuration is of kind models and names no netlist; the npn_count rows
+(85 npn13G2, of which the 40 dummies exist only in the drawn core's
+extraction) show that the extraction is what ran. The schematic column is
+`signoff sim ... --corner typical --samples 0 --schematic` of each bench at
+the tree of commit f9c6593, with every block as its schematic (the core
+without the wire loads it lost once drawn), before the overdrive windows and
+the frozen-point solves of 2fd612b. The model rows are the model bench of the
+same CI run. The worst column is the worst over the five corners, with its
+corner.
 
 | Row | Limit | Schematic, typical | Extracted core, typical | Extracted core, worst | Bench |
 |---|---|---|---|---|---|
-| Image rejection of I + jQ (function_typical, function) | at least 25 dB | 42.1 dB | 42.1 dB | 42.1 dB (typical) | function |
-| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.75 dB | 10.53 dB | 10.22 dB (slow_hot) | conversion |
-| Gain at 0 dBm LO against +6 dBm LO | at most 1 dB | 0.15 dB | 0.16 dB | 0.19 dB (fast_cold) | conversion |
-| I/Q gain imbalance, 2.40 to 2.48 GHz | at most 0.8 dB | 0.008 dB | 0.005 dB | 0.005 dB (typical) | quadrature |
-| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.96 deg | 0.94 deg | 0.94 deg (typical) | quadrature |
-| Output DC offset, mean and 3 sigma of 20 seeds (offset_i, offset_q) | within 20 mV | not run | I 13.1 mV, Q 11.9 mV | typical only | offset |
-| Flicker corner, no mismatch (estimate) | at most 100 kHz, stretch 30 kHz | 0.53 kHz | 0.53 kHz | 1.23 kHz (slow_hot) | flicker |
-| Flicker corner, mean and 3 sigma of 5 seeds (own rows, estimate) | at most 100 kHz, stretch 30 kHz | not run | slow_hot only | I 1.79 kHz, Q 1.69 kHz (slow_hot) | flicker |
-| Supply current | at most 3.2 mA | 2.13 mA | 2.13 mA | typical only | supply |
-| Supply current, mean and 3 sigma of 20 seeds (own row) | at most 3.2 mA | not run | 2.40 mA | typical only | offset |
-| Collector-emitter voltage of every npn13G2: 0 and +6 dBm LO, strong RF, en low | at most 1.4 V | 1.389 V | 1.378 V | 1.389 V (fast_cold) | conversion |
-| Collector-emitter voltage of every npn13G2 over supply ramps and en edges (vce_startup) | at most 1.4 V | 1.063 V | 1.005 V | 1.089 V (slow_cold) | startup |
-| Input 1 dB compression point (stretch) | -18 dBm or better | -11.04 dBm | -11.35 dBm | -13.36 dBm (slow_cold) | compression |
-| Start-up after a supply ramp or an en edge | at most 1000 ns | 597 ns | 597 ns | 751 ns (slow_hot) | startup |
-| Model gain against the transistors (model_gain) | within 0.5 dB | not run | 0.026 dB | 0.066 dB (slow_cold) | model |
-| Model gain, lower path (own row model_gain_min) | at least 8 dB | not run | 10.50 dB | 10.21 dB (slow_hot) | model |
+| Image rejection of I + jQ (function_typical, function) | at least 25 dB | 41.8 dB | 42.5 dB | 42.5 dB (typical) | function |
+| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.53 dB | 10.33 dB | 10.04 dB (slow_hot) | conversion |
+| Gain at 0 dBm LO against +6 dBm LO | at most 1 dB | 0.15 dB | 0.17 dB | 0.19 dB (fast_cold) | conversion |
+| I/Q gain imbalance, 2.40 to 2.48 GHz | at most 0.8 dB | 0.013 dB | 0.006 dB | 0.006 dB (typical) | quadrature |
+| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.95 deg | 0.95 deg | 0.95 deg (typical) | quadrature |
+| Output DC offset, mean and 3 sigma of 20 seeds (offset_i, offset_q) | within 20 mV | not run | I 11.6 mV, Q 16.2 mV | typical only | offset |
+| Flicker corner, no mismatch (estimate) | at most 100 kHz, stretch 30 kHz | 0.53 kHz | 0.53 kHz | 1.26 kHz (slow_hot) | flicker |
+| Flicker corner, mean and 3 sigma of 5 seeds (own rows, estimate) | at most 100 kHz, stretch 30 kHz | not run | slow_hot only | I 2.71 kHz, Q 5.70 kHz (slow_hot) | flicker |
+| Supply current | at most 3.2 mA | 2.16 mA | 2.16 mA | typical only | supply |
+| Supply current, mean and 3 sigma of 20 seeds (own row) | at most 3.2 mA | not run | 2.44 mA | typical only | offset |
+| Collector-emitter voltage of every npn13G2: 0 and +6 dBm LO, strong RF (-8 dBm), en low (vce) | at most 1.4 V | 1.229 V | 1.229 V | 1.282 V (slow_cold) | conversion |
+| Collector-emitter voltage of every npn13G2, +6 dBm LO, RF at -8, -4 and 0 dBm, 2.40 and 2.48 GHz (own row vce_overdrive) | at most 1.4 V | 1.273 V | 1.275 V | 1.328 V (fast_cold) | overdrive |
+| Collector-emitter voltage of every npn13G2 over ramps, en edges, dips and a step (vce_startup) | at most 1.4 V | 1.065 V | 1.008 V | 1.091 V (slow_cold) | startup |
+| Input 1 dB compression point (stretch) | -18 dBm or better | -11.47 dBm | -11.60 dBm | -13.37 dBm (slow_cold) | compression |
+| Start-up after a supply ramp or an en edge | at most 1000 ns | 603 ns | 603 ns | 758 ns (slow_hot) | startup |
+| Model gain against the transistors (model_gain) | within 0.5 dB | not run | 0.084 dB | 0.086 dB (slow_cold) | model |
+| Model gain, lower path (own row model_gain_min) | at least 8 dB | not run | 10.25 dB | 10.03 dB (slow_hot) | model |
 
-The core's own configuration, signoff/mixer_core.toml, passed in the same CI
-run: zero DRC errors, an LVS match, and its vce row at 0.951 V (fast_cold) over
-the core's 72 npn13G2, 32 switches and 40 dummies, at 0 and +6 dBm LO and
-with en low.
+Both configurations ended SIGNOFF PASS in that run, and both planted
+circuit faults were caught. The core's own configuration,
+signoff/mixer_core.toml, gave zero DRC errors, an LVS match, and its vce row
+at 0.870 V (slow_cold) over the core's 76 npn13G2 (32 switches, 4 clamps and
+40 dummies), at 0 and +6 dBm LO and with en low.
 
-The collector-emitter figure is set by the strong-signal state, +6 dBm LO with
-RF at -8 dBm, 3 dB past the 1 dB compression point. There a collector whose
-path is fully steered by the RF rises by nearly the whole load drop above its
-common mode, and the margin is 11 mV. At 0 and +6 dBm LO with a -40 dBm RF
-tone the peak is 0.93 V (slow_cold), and the base-collector junctions stay
-within 0.27 V of forward bias at +6 dBm LO (0.75 V in the strong state).
+The collector-emitter figures are set by strong RF. At +6 dBm LO with the
+RF at 0 dBm available, the highest is 1.328 V at fast_cold (overdrive bench),
+72 mV under the limit, with the output clamps and the 0.03 V level shift in
+place. The strong-signal state of the conversion bench (-8 dBm) reads 1.282 V
+at slow_cold. The supply current rises with the RF, to 3.95 mA at fast_hot
+and 0 dBm. Over supply ramps, en edges, dips to 1.5 and 1.9 V and a 125 mV
+step the highest is 1.091 V (slow_cold).
 
 With mismatch the flicker corner is quoted from the 20 seeds of
-`make flicker-seeds` as well (doc/flicker_seeds.rst, extracted core): mean and
-3 sigma 1.1 kHz at typical and 2.2 kHz at slow_hot, highest seed 2.2 kHz. All
-flicker corners are estimates from .noise at frozen LO phases. The white floor
-at typical is 20.1 nV/rtHz at each output (extracted core), and the output
-flicker at 100 Hz 46.1 nV/rtHz. The gain from the source's EMF
-(gain_source_db) is 7.13 dB at typical on the extracted core. Each rf pin
-shows 438 fF in parallel with 659 ohm at 2.46 GHz and typical, both
-transconductors behind it, from the model bench's AC run with the pins driven
-differentially (the rf_gm block bench, with its own drive, reads 414 fF). Runs at the crossings of the ranges are in doc/crossings.rst.
+`make flicker-seeds` as well (doc/flicker_seeds.rst, extracted core, made at
+an earlier commit and not run again): mean and 3 sigma 1.1 kHz at typical
+and 2.2 kHz at slow_hot. All flicker corners are estimates from .noise at
+frozen LO phases. The gain from the source's EMF (gain_source_db), the white
+floor, the rf pin admittance and the other secondary figures are in the
+datasheet, from `make datasheet` over the same CI run. Runs at the crossings of the ranges are in
+doc/crossings.rst.
 
 ![I and Q outputs at typical](doc/iq_outputs.png)
 
@@ -130,13 +134,17 @@ Both commands create `build/venv` and install the Python packages of
 since every bench simulates its extraction. Magic and KLayout are needed for
 that step. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, patch, python3-venv) and then runs
-`make test`. The CI run of commit dfea01b took 71.7 CPU-minutes (4262 s user
-and 42 s system, `/usr/bin/time` around `bash .ci/run`) and 12 min 48 s on
-this 8-core machine, with an empty HOME in a fresh clone. That of 8082a49,
-with the same figures and with other runs on the machine beside it, took
-85.1 CPU-minutes and 14 min 55 s, and that of 3eefa01, before the model
-bench, 70.1 CPU-minutes. User time grows when the cores are shared, so these
-differ by more than the model bench's share.
+`make test`. The CI run of commit 2fd612b took 165.4 CPU-minutes (9853 s
+user and 71 s system, `/usr/bin/time` around `bash .ci/run`) and 32 min 38 s
+on this 8-core machine, with an empty HOME in a fresh clone, and for its last
+ten minutes three other simulations shared the machine. That is over the
+project's aims of 150 CPU-minutes and 30 minutes, and the cost is still open.
+Read from the times of its run folders, the benches' shares were about 49
+CPU-minutes for flicker (10 runs), 25 for overdrive, 17 for model, 16 for
+conversion, 12 for quadrature, 8 for compression, 6 for offset, 4 for startup
+and 4 for function, with the two planted faults' reruns, the unit and layout
+tests and the core's configuration on top. The CI run of commit dfea01b,
+before the safe-operating-area repairs, took 71.7 CPU-minutes and 12 min 48 s.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` runs the flicker estimate at typical with its frozen
 instants as they are and moved by half a step, and fails unless the corners
@@ -287,29 +295,32 @@ it would alone (compression read 70 s at typical on a quieter machine
 before), and the columns are for comparing with each other. The CI column
 multiplies the "after" time by the runs that CI makes of the bench (corners,
 mismatch seeds and the planted faults' reruns). The flicker bench grew most,
-by half, because every frozen point now goes through gmin stepping; the
-overdrive bench is new. The CI run itself is measured whole in the section
-on setup above.
+by half, because every frozen point then went through gmin stepping; the
+overdrive bench is new. The overdrive, flicker and model rows were measured
+again at commit 2fd612b (shorter overdrive settling, frozen points and block
+runs from transients), each run beside the CI run of that commit on the same
+machine, and their schematic column was not run again. The CI run itself is
+measured whole in the section on setup above.
 
 | Bench | What it runs | Before, extracted core | After, extracted core | After, schematic | Runs in CI | CI, CPU-minutes at this load |
 |---|---|---|---|---|---|---|
 | function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 76 s | 88 s | 49 s | 5 | 7.3 |
 | conversion | 150 ns at 0 and +6 dBm LO, 100 ns of strong RF, 60 ns with en low | 284 s | 317 s | 196 s | 5 | 26.4 |
-| overdrive | +6 dBm LO at 2.40 and at 2.48 GHz, 260 ns each with the RF stepped from -8 to -4 to 0 dBm |  | 447 s | 345 s | 5 | 37.2 |
+| overdrive | +6 dBm LO at 2.40 and at 2.48 GHz, 210 ns each with the RF stepped from -8 to -4 to 0 dBm |  | 251 s (447 s with 260 ns) | 345 s with 260 ns | 5 | 20.9 |
 | quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 228 s | 245 s | 147 s | 5 | 20.4 |
 | offset | 54 ns with the RF idle | 30 s | 30 s |  | 21 (20 seeds) | 10.4 |
 | supply | 75 ns running and 75 ns with en low | 56 s | 69 s | 42 s | 1 | 1.2 |
 | startup | 100 ns and 10 us supply ramps, en edges, four supply dips and a 125 mV step, 1 ns steps | 51 s | 93 s | 65 s | 10 (5 for the fault) | 15.5 |
 | compression | 70 ns at each of -40, -16, -12 and -8 dBm | 168 s | 180 s | 106 s | 5 | 15.0 |
-| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged | 235 s | 347 s | 281 s | 10 (5 seeds at slow_hot) | 57.8 |
-| model | block runs with the LO off, 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model at 0 and +6 dBm LO | 106 s | 126 s |  | 10 (5 for the fault) | 21.0 |
+| flicker | 10 ns and two LO cycles, then .noise at 64 frozen LO phases, open and bridged, each point from a transient | 235 s | 266 s (347 s with gmin stepping) | 281 s with gmin stepping | 10 (5 seeds at slow_hot) | 44.3 |
+| model | block runs with the LO off and 62 switching points, 100 ns of the quads switched with a test current, 100 ns of the transistors at 0 dBm LO, then the model at 0 and +6 dBm LO | 106 s | 128 s (126 s with DC sweeps) |  | 10 (5 for the fault) | 21.3 |
 | conversion (mixer_core.toml) | 55 ns at each of 0 and +6 dBm LO and with en low | 80 s | 91 s |  | 5 | 7.6 |
 | ptat_ref | block bench: ramps, en edges and load steps | 20 s | 25 s |  | 0 |  |
 | undervoltage | block bench: the supply swept down to 1.6 V and back in 20 us each way |  | 24 s |  | 0 |  |
 | lo_ppf | block bench: the filter into both quads, not run again | | | | 0 | |
 | rf_gm | block bench: both transconductors into the quads, not run again | | | | 0 | |
 
-The CI column adds up to 220 CPU-minutes at this load, before the
+The CI column adds up to about 190 CPU-minutes at this load, before the
 unit and layout tests and the checks of DRC, LVS and extraction. Each offset
 seed needs the 50 ns of settling that the specification allows before its
 window of ten LO periods. On the extracted core a bench costs more than on
@@ -350,8 +361,9 @@ third-order term from a sweep of one tone with the LO off. `make datasheet`
 fits the fall of the gain with LO power to the transistors at +6 dBm LO, and
 `make noise-spectrum` fits the noise to the flicker bench's estimate. The
 planted fault `tests/faults/coupling_cap_tenth.patch` draws the RF coupling
-capacitors a tenth of their size. The model's gain then falls to FAULTGAIN
-at typical in the fault run of CI (FAULTRUN), and the own row model_gain_min
+capacitors a tenth of their size. The model's gain then falls to 7.04 dB
+at typical in the fault run of CI (commit 2fd612b, 6.60 to 7.29 dB over the
+corners), and the own row model_gain_min
 (the model's gain at least 8 dB at every corner) catches it.
 
 ## Layout of the core
@@ -407,7 +419,7 @@ Every wire that carries DC is sized for the largest current that any bench
 draws through it, against the kit's limits for 11 years at 105 C ("SG13G2
 Process Specification", section 2.15, Maximum Current Densities): 1 mA per um
 of Metal1, 2 mA per um of Metal2 to Metal4, 0.4 mA per via cut. The overdrive
-bench draws the most, up to ODIDD mA from vdd at fast_hot (the CI run in
+bench draws the most, up to 3.95 mA from vdd at fast_hot (the CI run in
 the results above), and the script sizes each net for a current above the
 largest it carries, writes each current once and derives each width from it:
 
