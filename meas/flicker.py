@@ -11,7 +11,7 @@ from . import flickermath, tone
 from .netlist import leaf_instances, netlist_kind, frozen_netlist
 from .rawfile import read_raw
 from .running import require_running
-from .simulator import FAILURES, environment, ngspice
+from .simulator import FAILURES, TRANSIENT_GMIN, TRANSIENT_SOLVES, environment, ngspice
 from .waveform import NUMBER, MeasureError, log_figures, one_figure, read_table, report, run_dir
 
 F_LO = 2.44e9
@@ -46,8 +46,8 @@ DIVIDER_INSTANTS = 8
 # operating point, cleared that. A point that fails is solved once more with a
 # finer transient, in a deck of its own, and a point that fails there too
 # stops the bench.
-FIRST_SOLVE = (".option noopiter gmin=1e-10", "optran 0 0 0 20n 1.5u 0")
-RETRY_SOLVE = (".option noopiter gmin=1e-10", "optran 0 0 0 5n 1u 0")
+FIRST_SOLVE = (TRANSIENT_GMIN, TRANSIENT_SOLVES[0])
+RETRY_SOLVE = (TRANSIENT_GMIN, TRANSIENT_SOLVES[1])
 # A bridge across each RF coupling capacitor: a DC source that holds the
 # frozen point's voltage across it, in series with a noiseless resistor that
 # is 1e15 ohm in the flicker runs and 1 mohm in the floor runs. A 1 F bridge
@@ -295,10 +295,12 @@ def noise_pass(directory, held, holds, groups, starts, pairs, instants, solve, n
     """One deck: at each of the instants, the open RF coupling for the flicker
     and the bridged coupling for the white floor, each with its operating
     point. Returns what ngspice printed, without judging it."""
+    head = deck_head("flicker: frozen-phase noise", held, 0)
+    signoff_netlist = f".include {environment('SIGNOFF_NETLIST')}"
+    if head.count(signoff_netlist) != 1:
+        raise MeasureError("the frozen deck's head does not include the run's netlist once")
     netlist = os.path.join(directory, "frozen_cells.spice")
-    frozen_netlist(environment("SIGNOFF_NETLIST"), netlist)
-    lines = deck_head("flicker: frozen-phase noise", held, 0) + starts
-    lines = [f".include {netlist}" if line == f".include {environment('SIGNOFF_NETLIST')}" else line for line in lines]
+    lines = [f".include {netlist}" if line == signoff_netlist else line for line in head] + starts
     option, steps = solve
     lines += [option]
     bridges = [(pin, gate) for _, *gates in groups for pin, gate in zip(RF_PINS, gates)]
@@ -381,6 +383,7 @@ def frozen_noise(directory, held, holds, groups, starts, pairs):
     first solve failed solved once more with the retry's steps. Returns the
     printed lines of both decks and the retried instants, and fails if any
     instant fails twice or a deck fails on anything but its instants."""
+    frozen_netlist(environment("SIGNOFF_NETLIST"), os.path.join(directory, "frozen_cells.spice"))
     everything = list(range(len(holds)))
     first = noise_pass(directory, held, holds, groups, starts, pairs, everything, FIRST_SOLVE, "frozen_noise")
     failed = failed_instants(directory, first, everything)

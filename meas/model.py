@@ -24,7 +24,6 @@ WINDOW = (50e-9, 100e-9)
 SWITCH_DRIVES = [round(-0.3 + 0.02 * step, 2) for step in range(31)]
 SWITCH_POINTS = len(SWITCH_DRIVES)
 SWITCH_CURRENT = 50e-6
-SWITCH_SOLVES = ("optran 0 0 0 20n 1.5u 0", "optran 0 0 0 5n 1u 0", "optran 0 0 0 2n 1u 0")
 BASES = ["loi_p", "loi_n", "loq_p", "loq_n"]
 PATHS = {"i": ("i_p", "i_n", "loi_p", "loi_n"), "q": ("q_p", "q_n", "loq_p", "loq_n")}
 DECKS = os.path.join("benches", "model")
@@ -101,13 +100,13 @@ def write_deck(directory, name):
     """A deck of benches/model with the run's header, netlist and project root put in."""
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
-    netlist = simulator.environment("SIGNOFF_NETLIST")
-    if name == "blocks.sp":
-        netlist = os.path.join(directory, "blocks_cells.spice")
-        frozen_netlist(simulator.environment("SIGNOFF_NETLIST"), netlist)
+    if "$FROZEN_NETLIST" in text:
+        frozen = os.path.join(directory, "frozen_cells.spice")
+        frozen_netlist(simulator.environment("SIGNOFF_NETLIST"), frozen)
+        text = text.replace("$FROZEN_NETLIST", frozen)
     for token, value in (
         ("$SIGNOFF_HEADER", simulator.environment("SIGNOFF_HEADER")),
-        ("$SIGNOFF_NETLIST", netlist),
+        ("$SIGNOFF_NETLIST", simulator.environment("SIGNOFF_NETLIST")),
         ("$ROOT", os.getcwd()),
     ):
         text = text.replace(token, value)
@@ -168,7 +167,7 @@ def switch_points(directory):
         head = handle.read().split("\n.control\n")[0]
     found = {}
     missing = [(path, drive) for path in PATHS for drive in SWITCH_DRIVES]
-    for attempt, steps in enumerate(SWITCH_SOLVES):
+    for attempt, steps in enumerate(simulator.TRANSIENT_SOLVES):
         lines = [head, ".control", steps]
         # the transient runs the source's sin() form, so its offset carries the current too
         for path in PATHS:

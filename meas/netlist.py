@@ -146,23 +146,26 @@ def frozen_netlist(source, target):
     and the reference alike, where it would raise a device by 1 to 2 K.
     Returns how many instances were left out.
     """
-    kept, dropped, skipping = [], 0, False
     with open(source) as handle:
-        for line in handle:
-            words = line.split()
-            if skipping and line.startswith("+"):
+        physical = handle.read().splitlines()
+    statements = []
+    for line in physical:
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    kept, dropped = [], 0
+    for statement in statements:
+        words = " ".join(part.lstrip("+") for part in statement).split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            nets, cell = plain[:-1], plain[-1:]
+            if len(nets) > 1 and len(set(nets)) == 1:
+                dropped += 1
                 continue
-            skipping = False
-            if words and words[0][0] in "xX":
-                plain = [word for word in words[1:] if "=" not in word]
-                nets, cell = plain[:-1], plain[-1:]
-                if len(nets) > 1 and len(set(nets)) == 1:
-                    dropped += 1
-                    skipping = True
-                    continue
-                if cell and cell[0].lower() == "npn13g2":
-                    line = line.rstrip("\n") + " selft=0\n"
-            kept.append(line)
+            if cell and cell[0].lower() == "npn13g2":
+                statement = statement[:-1] + [statement[-1] + " selft=0"]
+        kept += statement
     with open(target, "w") as handle:
-        handle.writelines(kept)
+        handle.write("\n".join(kept) + "\n")
     return dropped

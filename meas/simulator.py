@@ -13,6 +13,14 @@ def environment(name):
     return value
 
 
+# Operating points from a transient from zero (ngspice's optran: first
+# iteration, gmin stepping, source stepping, step, stop, ramp), each finer
+# than the last, for decks whose gmin stepping runs into NaN. Each goes with
+# 100 pS across every junction.
+TRANSIENT_GMIN = ".option noopiter gmin=1e-10"
+TRANSIENT_SOLVES = ("optran 0 0 0 20n 1.5u 0", "optran 0 0 0 5n 1u 0", "optran 0 0 0 2n 1u 0")
+
+
 # lines of an ngspice log that void a run
 FAILURES = ("aborted", "Error", "error:", "Too many iterations")
 

@@ -63,6 +63,7 @@ def test_frozen_netlist_leaves_out_shorted_instances_and_self_heating(tmp_path):
         "X3 vss vss vss\n+ vss npn13g2 nx=1\n"
         "X4 vdd vdd vss rppd l=69.2u w=3u\n"
         "xq1 e1 e1 vss vss npn13G2 Nx=1\n"
+        "X5 out vdd\n+ vss vss npn13g2 nx=1\n"
         ".ends core\n"
     )
     target = tmp_path / "frozen.spice"
@@ -73,5 +74,7 @@ def test_frozen_netlist_leaves_out_shorted_instances_and_self_heating(tmp_path):
         "X1 out vdd vss vss npn13g2 nx=1 selft=0",
         "X4 vdd vdd vss rppd l=69.2u w=3u",
         "xq1 e1 e1 vss vss npn13G2 Nx=1 selft=0",
+        "X5 out vdd",
+        "+ vss vss npn13g2 nx=1 selft=0",
         ".ends core",
     ]

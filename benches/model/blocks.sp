@@ -1,9 +1,11 @@
 model: block runs with the LO off, each quad base held by a DC source in series
 * The command (meas/model.py) writes model_top.spice into the run folder: the
 * top level with those holds, a 0 V source in each transconductor drain and in
-* each rf pin, and test currents at the quad emitters (off here).
+* each rf pin, and test currents at the quad emitters (off here). The
+* netlist is the run's own without its shorted dummies and with the npn13G2
+* self-heating off (meas/netlist.py, frozen_netlist).
 .include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+.include $FROZEN_NETLIST
 .param f_lo = 2.44g
 .param f_rf = 2.46g
 .param lo_dbm = 0
