@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from meas import compression, conversion, function, offset, overdrive, quadrature, supply
+from meas import compression, conversion, fall, function, offset, overdrive, quadrature, supply
 from meas.waveform import MeasureError
 from records import CASES, device_columns, figures, mixer_columns, run_folder, spikes, values, write
 
@@ -385,6 +385,77 @@ def test_overdrive_record_at_the_wrong_lo_fails(tmp_path, monkeypatch):
         overdrive.main()
 
 
+# fall
+
+FALL_PEAKS = {name: (1.1, 1.2 + 0.05 * index, 1.0) for index, name in enumerate(fall.RECORDS)}
+
+
+def write_fall(folder, time, peaks=None, at=100e-9, **running):
+    """Each record with the peaks of xq1 to xq3 at `at`, 30 ns after the fall."""
+    time = overdrive_time()
+    time = time[time <= 175e-9]
+    for name, (f_lo, _, _) in fall.RECORDS.items():
+        settings = {"f_lo": f_lo}
+        settings.update(running)
+        found = (peaks or FALL_PEAKS)[name]
+        write(folder / name, mixer_columns(time, **settings), device_columns(time, spikes(time, found, at), base=1.5))
+
+
+def test_fall_known_answers(tmp_path, monkeypatch, capsys):
+    write_fall(run_folder(tmp_path, monkeypatch), None)
+    fall.main()
+    out = capsys.readouterr().out
+    assert values(out, "npn_count") == [3]
+    assert values(out, "vce_peak_v") == pytest.approx([1.2, 1.25, 1.3], abs=1e-9)
+    assert "LO 2.40 GHz at +0 dBm, RF 0 dBm falling to -8 dBm: worst collector-emitter in xq2" in out
+    assert "LO 2.48 GHz at +6 dBm, RF 0 dBm falling to -40 dBm: supply current 2.24 mA before and 2.24 mA after" in out
+
+
+@pytest.mark.parametrize("found, name", [((1.45, 1.2, 1.1), "xq1"), ((1.1, 1.2, 1.45), "xq3")])
+def test_fall_worst_device_first_and_last(tmp_path, monkeypatch, capsys, found, name):
+    peaks = dict(FALL_PEAKS)
+    peaks["fall_6dbm_m40.txt"] = found
+    write_fall(run_folder(tmp_path, monkeypatch), None, peaks=peaks)
+    fall.main()
+    out = capsys.readouterr().out
+    assert values(out, "vce_peak_v") == pytest.approx([1.2, 1.25, 1.45], abs=1e-9)
+    assert f"LO 2.48 GHz at +6 dBm, RF 0 dBm falling to -40 dBm: worst collector-emitter in {name}" in out
+
+
+@pytest.mark.parametrize("at, counted", [(21e-9, True), (169e-9, True), (15e-9, False), (172e-9, False)])
+def test_fall_window_edges(tmp_path, monkeypatch, capsys, at, counted):
+    write_fall(run_folder(tmp_path, monkeypatch), None, at=at)
+    fall.main()
+    expected = [1.2, 1.25, 1.3] if counted else [1.0, 1.0, 1.0]
+    assert values(capsys.readouterr().out, "vce_peak_v") == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", sorted(fall.RECORDS))
+def test_fall_record_at_the_wrong_lo_fails(tmp_path, monkeypatch, name):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_fall(folder, None)
+    time = overdrive_time()
+    time = time[time <= 175e-9]
+    write(folder / name, mixer_columns(time, f_lo=2.44e9), device_columns(time, spikes(time, (1.1, 1.2, 1.0), 100e-9)))
+    with pytest.raises(MeasureError, match="does not switch"):
+        fall.main()
+
+
+def test_fall_path_dead_after_the_fall_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_fall(folder, None)
+    time = overdrive_time()
+    time = time[time <= 175e-9]
+    f_lo = fall.RECORDS["fall_0dbm_m8.txt"][0]
+    columns = mixer_columns(time, f_lo=f_lo)
+    for side in ("p", "n"):
+        columns[f"v(i_{side})"][time >= 90e-9] = 2.5
+    write(folder / "fall_0dbm_m8.txt", columns, device_columns(time, spikes(time, (1.1, 1.2, 1.0), 100e-9)))
+    with pytest.raises(MeasureError, match="the I path is not running"):
+        fall.main()
+    assert values(capsys.readouterr().out, "vce_peak_v") == [pytest.approx(1.2, abs=1e-9)]
+
+
 def write_offset(folder, time, **running):
     write(folder / "offset.txt", mixer_columns(time[time <= 80e-9], **running))
 
@@ -407,6 +478,7 @@ BENCHES = {
     "compression": (compression, write_levels, "compression_m12.txt"),
     "conversion": (conversion, write_conversion, "conversion_6dbm.txt"),
     "overdrive": (overdrive, write_overdrive, "overdrive_2.48.txt"),
+    "fall": (fall, write_fall, "fall_6dbm_m40.txt"),
 }
 
 
