@@ -25,7 +25,7 @@ brf_n rf_n 0 i = v(envelope) * sin(2 * pi * f_rf * time)
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) i(vdd) v(vdd)
 .save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 .save v(xdut.ei_p) v(xdut.ei_n) v(xdut.eq_p) v(xdut.eq_n)
-.save v(xdut.xref.e1) v(xdut.xref.b2)
+.save v(xdut.xref.e1) v(xdut.xref.b2) v(xdut.boost)
 
 * RF at 0 dBm from the operating point, 20 ns to settle and one period of
 * the 20 MHz output before the fall at 70 ns, then 100 ns after it

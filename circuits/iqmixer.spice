@@ -2,8 +2,8 @@
 .subckt iqmixer vdd vss en rf_p rf_n lo_p lo_n i_p i_n q_p q_n
 
 * bias and LO quadrature
-xref vdd vss en i_p i_n q_p q_n vgb vb_lo hold ptat_ref
-xppf lo_p lo_n vb_lo hold loi_p loi_n loq_p loq_n vdd vss lo_ppf
+xref vdd vss en i_p i_n q_p q_n vgb vb_lo hold feed_cm boost ptat_ref
+xppf lo_p lo_n vb_lo hold feed_cm boost loi_p loi_n loq_p loq_n vdd vss lo_ppf
 
 * transconductors, one per path, on the same rf pins
 xgmi rf_p rf_n vgb ei_p ei_n vss rf_gm
@@ -27,6 +27,8 @@ xweq_p eq_p vss cparasitic c=10f
 xweq_n eq_n vss cparasitic c=10f
 xwvgb vgb vss cparasitic c=20f
 xwvblo vb_lo vss cparasitic c=20f
+xwfeed feed_cm vss cparasitic c=10f
+xwboost boost vss cparasitic c=10f
 xwi_p i_p vss cparasitic c=20f
 xwi_n i_n vss cparasitic c=20f
 xwq_p q_p vss cparasitic c=20f

@@ -1,5 +1,5 @@
 * Two-stage RC polyphase filter for the quadrature LO
-.subckt lo_ppf lo_p lo_n vb_lo hold loi_p loi_n loq_p loq_n vdd vss
+.subckt lo_ppf lo_p lo_n vb_lo hold feed_cm boost loi_p loi_n loq_p loq_n vdd vss
 
 * input coupling, 4 pF for 0.6 dB of loss at 2.44 GHz
 * The bottom plates face the pins, where the 50 ohm source swamps their
@@ -17,6 +17,16 @@ xrf_n vb_lo in_n vss rppd w=1e-6 l=7.47e-6 b=0
 * threshold, at the start of the ramp.
 xpu_p in_p hold vdd vdd sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 xpu_n in_n hold vdd vdd sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+
+* feed boost pull-ups, on while boost is low
+* They lift the feed with a rising collector common mode at up to 0.5 mA,
+* where the follower has 40 uA. Larger devices load boost and turn on later.
+xpb_p in_p boost vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xpb_n in_n boost vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* feed common-mode sense, 40 kohm across the LO
+xrc_p in_p feed_cm vss rppd w=1e-6 l=77.6e-6 b=0
+xrc_n in_n feed_cm vss rppd w=1e-6 l=77.6e-6 b=0
 
 * Each node takes its resistor from the same phase and its capacitor from the
 * next lagging phase, so that loq lags loi by 90 degrees. We put the nulls at

@@ -1,5 +1,5 @@
 * PTAT reference with start-up, transconductor bias and LO common mode
-.subckt ptat_ref vdd vss en sense_ip sense_in sense_qp sense_qn vgb vb_lo hold
+.subckt ptat_ref vdd vss en sense_ip sense_in sense_qp sense_qn vgb vb_lo hold feed_cm boost
 
 * delta-VBE core, 1:24, 10 uA a branch
 * Every PMOS on pg has 20 kohm in its source. With gm R near 1.6 this cuts the
@@ -52,7 +52,14 @@ xrs_ip sense_ip cm vss rppd w=1u l=116.4u b=0
 xrs_in sense_in cm vss rppd w=1u l=116.4u b=0
 xrs_qp sense_qp cm vss rppd w=1u l=116.4u b=0
 xrs_qn sense_qn cm vss rppd w=1u l=116.4u b=0
-xccm cm vdd cap_cmim w=18.3u l=18.3u
+
+* 0.5 pF across each sense resistor lets cm follow a fast rise of the
+* collectors within a nanosecond, where 7.5 kohm into the node's own load
+* lagged it by several. The outputs each carry the extra 0.5 pF to cm.
+xcs_ip sense_ip cm cap_cmim w=18.3u l=18.3u
+xcs_in sense_in cm cap_cmim w=18.3u l=18.3u
+xcs_qp sense_qp cm cap_cmim w=18.3u l=18.3u
+xcs_qn sense_qn cm cap_cmim w=18.3u l=18.3u
 
 * level-shift sink, 4 uA from one mirror unit
 xms nsd pg sms vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -71,6 +78,22 @@ xwlg lg vss cparasitic c=10f
 xmf vb_lo pg sf vdd sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xrsf vdd sf vss rppd w=4u l=77.6u b=0
 xpf vss lg vb_lo vb_lo sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+
+* feed boost comparator, 80 uA tail
+* The follower pulls vb_lo up on its 40 uA alone, which would leave the
+* bases 0.3 V behind the collectors for tens of nanoseconds when strong RF
+* falls and the collectors jump up. boost goes low and turns on the pull-ups on the LO feed in
+* lo_ppf once cm stands about 20 mV above feed_cm, the feed's own common
+* mode. The 4:7 pair sets that threshold, above the 8 mV that the base
+* current drops in the feed, so the pull-ups stay off at rest, and a falling
+* common mode is left to the follower.
+xbt bst nsd vss vss sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xb1 boost cm bst vss sg13_hv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xb2 bd feed_cm bst vss sg13_hv_nmos w=35u l=0.5u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u
+xbp1 bd bd vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbp2 boost bd vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* boost high while en is low and the tail is off
+xbe boost en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up
 * one mirror unit against a 3 uA pull-down raises sense once the loop carries

@@ -552,3 +552,53 @@ flicker run's voltage across its coupling capacitor, in series with a
 noiseless resistor. The switching curve, which a DC sweep had given, is now
 31 operating points a quad, and the DC sweep's point with both outputs equal
 at fast_cold, which had failed the tanh fit by 18 percent, is gone with it.
+
+Quads above 1.4 V when strong RF falls
+--------------------------------------
+
+When a 0 dBm RF signal falls, the current that the transconductors rectify
+falls with it, and the collectors' common mode jumps up by 0.3 to 0.5 V
+within about 10 ns. The follower that makes vb_lo sinks hard but pulls up on
+its 40 uA alone, about 3 V/us into the 14 pF of the LO feed, so the bases
+stayed up to 0.4 V behind the collectors for tens of nanoseconds. The fall
+bench (signoff sim at slow_cold, extracted core, before the repair) read
+1.637, 1.624 and 1.501 V for its three falls. Raising the follower's bias
+would have taken about 0.6 mA of standing current for the slope needed, and
+the 2 kohm feeds into the 4 pF coupling capacitors add about 10 ns of lag
+of their own.
+
+We added a comparator in ptat_ref that watches the sensed collector common
+mode (cm) against the feed's own common mode (feed_cm, two 20 kohm resistors
+across the feed nodes) and, once cm is about 20 mV higher, pulls the feed
+nodes up directly through two small PMOS devices, bypassing the feed
+resistors. The threshold keeps the pull-ups off at rest. These scratch runs
+(the fall from 0 dBm to -8 dBm at 70 ns, the transconductors, reference and
+filter as schematics, the core extracted, slow_cold) led to the final sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak collector-emitter after the fall
+   * - 20 uA tail, 1:4 pair, 20 um pull-ups, +6 dBm LO
+     - 1.624 to 1.636 V; cm lagged the collectors by 0.19 V (7.5 kohm into 0.5 pF), then the feed overshot by 0.2 V
+   * - 40 to 80 uA tail, 1:2 pair, 6 um pull-ups, 13 fF on cm, +6 dBm LO
+     - 1.437 to 1.468 V, no overshoot
+   * - and 0.25 pF across each sense resistor, every corner, three falls
+     - 1.29 to 1.44 V; 1.437 V at slow_cold and 1.405 V at fast_cold, both at 0 dBm LO, which the comparator's 20 um by 1 um pair slowed by kicking feed_cm
+   * - 0.5 pF across each sense resistor, pair of 0.5 um length, 0 dBm LO
+     - 1.348 to 1.392 V over pair sizes of 10:20 to 20:30 um; at 1:1.5 the pull-ups conducted at rest, and a clamp that held boost near the pull-ups' threshold left them on as well
+
+The 20:35 um pair with 0.5 um length, an 80 uA tail, 6 um pull-ups and
+0.5 pF across each sense resistor went into the circuit. A
+falling common mode is still left to the follower, since the bases behind a
+falling collector only lower the collector-emitter voltage.
+
+The undervoltage detector had been the only thing that lifted the bases
+through a supply dip, and the planted fault that swapped its divider's legs
+failed the vce_startup row. With the boost in place the startup bench with
+that fault read 0.896 to 1.088 V at all five corners (signoff sim on a
+patched copy), because the comparator lifts the feed on the returning
+supply as well. That fault no longer catches anything, so the planted fault
+now gates the W/L=100 feed pull-ups by boost instead of hold, and the 100 ns
+supply ramp catches it with 2.22 to 2.37 V (typical, slow_cold, fast_cold).

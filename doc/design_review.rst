@@ -202,5 +202,10 @@ half comes with the drawn transconductor.
    * - P4
      - The undervoltage detector clears hold on every supply ramp, which disarms the planted fault that tied hold's capacitor to vdd.
      - serious
-     - The fault moved into the detector: tests/faults/detector_divider_swapped.patch swaps the divider's two legs, so the detector never trips in a dip.
+     - The fault gates the W/L=100 feed pull-ups by boost instead of hold (tests/faults/feed_pullups_on_boost.patch), so a supply ramp from zero no longer lifts the feed.
      - the [[fault]] entry in signoff/iqmixer.toml, which the vce_startup row must catch in CI
+   * - V6
+     - 0 dBm RF falling in 10 ns: the bases rose on the follower's 40 uA, 1.50 to 1.64 V at slow_cold.
+     - serious
+     - A comparator drives pull-ups on the LO feed, and 0.5 pF sits across each sense resistor.
+     - fall bench, row vce_fall, every corner

@@ -2,6 +2,8 @@
 
 import sys
 
+import numpy as np
+
 from . import stress, tran
 from .waveform import MeasureError, report
 
@@ -17,17 +19,30 @@ T_FALL = 70e-9
 BEFORE = (20e-9, T_FALL)
 WINDOW = (20e-9, 170e-9)
 AFTER = (120e-9, 170e-9)
+BOOST = "v(xdut.boost)"
+
+
+def boost_levels(data):
+    """vdd less boost: its mean before the fall, its largest value after it, and its mean at the end."""
+    time = data["time"]
+    below = data[tran.VDD] - data[BOOST]
+    before = (time >= BEFORE[0]) & (time < BEFORE[1])
+    fall = (time >= BEFORE[1]) & (time <= WINDOW[1])
+    end = (time >= AFTER[0]) & (time <= AFTER[1])
+    return float(np.mean(below[before])), float(np.max(below[fall])), float(np.mean(below[end]))
 
 
 def main():
     devices = stress.devices()
     report("npn_count", len(devices), 0)
     for name, (f_lo, lo_dbm, level) in RECORDS.items():
-        data = stress.load(name, devices, tran.COLUMNS)
+        data = stress.load(name, devices, tran.COLUMNS + [BOOST])
         before, _ = tran.check_running(data, f_lo, BEFORE)
         after, _ = tran.check_running(data, f_lo, AFTER)
         label = f"LO {f_lo / 1e9:.2f} GHz at {lo_dbm:+d} dBm, RF 0 dBm falling to {level} dBm"
         print(f"{label}: supply current {before:.4g} mA before and {after:.4g} mA after")
+        rest, lowest, end = boost_levels(data)
+        print(f"{label}: boost {rest:.3f} V under vdd before the fall, {lowest:.3f} V under it at its lowest, {end:.3f} V at the end")
         stress.report_worst(stress.device_peaks(data, devices, WINDOW), label)
 
 

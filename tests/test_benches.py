@@ -398,7 +398,16 @@ def write_fall(folder, time, peaks=None, at=100e-9, **running):
         settings = {"f_lo": f_lo}
         settings.update(running)
         found = (peaks or FALL_PEAKS)[name]
-        write(folder / name, mixer_columns(time, **settings), device_columns(time, spikes(time, found, at), base=1.5))
+        columns = mixer_columns(time, **settings)
+        columns["v(xdut.boost)"] = boost_wave(time)
+        write(folder / name, columns, device_columns(time, spikes(time, found, at), base=1.5))
+
+
+def boost_wave(time):
+    """boost 0.2 V under vdd, falling to 1.9 V under it 5 ns after the fall and back to 0.3 V under it 40 ns later."""
+    below = np.where((time > 75e-9) & (time < 115e-9), 1.9, 0.2)
+    below[time >= 115e-9] = 0.3
+    return 2.5 - below
 
 
 def test_fall_known_answers(tmp_path, monkeypatch, capsys):
@@ -409,6 +418,17 @@ def test_fall_known_answers(tmp_path, monkeypatch, capsys):
     assert values(out, "vce_peak_v") == pytest.approx([1.2, 1.25, 1.3], abs=1e-9)
     assert "LO 2.40 GHz at +0 dBm, RF 0 dBm falling to -8 dBm: worst collector-emitter in xq2" in out
     assert "LO 2.48 GHz at +6 dBm, RF 0 dBm falling to -40 dBm: supply current 2.24 mA before and 2.24 mA after" in out
+    assert "falling to -8 dBm: boost 0.200 V under vdd before the fall, 1.900 V under it at its lowest, 0.300 V at the end" in out
+
+
+def test_fall_without_boost_fails(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, monkeypatch)
+    write_fall(folder, None)
+    time = overdrive_time()
+    time = time[time <= 175e-9]
+    write(folder / "fall_0dbm_m8.txt", mixer_columns(time, f_lo=2.40e9), device_columns(time, spikes(time, (1.1, 1.2, 1.0), 100e-9)))
+    with pytest.raises(MeasureError, match="no column v\\(xdut.boost\\)"):
+        fall.main()
 
 
 @pytest.mark.parametrize("found, name", [((1.45, 1.2, 1.1), "xq1"), ((1.1, 1.2, 1.45), "xq3")])
@@ -436,7 +456,9 @@ def test_fall_record_at_the_wrong_lo_fails(tmp_path, monkeypatch, name):
     write_fall(folder, None)
     time = overdrive_time()
     time = time[time <= 175e-9]
-    write(folder / name, mixer_columns(time, f_lo=2.44e9), device_columns(time, spikes(time, (1.1, 1.2, 1.0), 100e-9)))
+    columns = mixer_columns(time, f_lo=2.44e9)
+    columns["v(xdut.boost)"] = boost_wave(time)
+    write(folder / name, columns, device_columns(time, spikes(time, (1.1, 1.2, 1.0), 100e-9)))
     with pytest.raises(MeasureError, match="does not switch"):
         fall.main()
 
@@ -450,6 +472,7 @@ def test_fall_path_dead_after_the_fall_fails(tmp_path, monkeypatch, capsys):
     columns = mixer_columns(time, f_lo=f_lo)
     for side in ("p", "n"):
         columns[f"v(i_{side})"][time >= 90e-9] = 2.5
+    columns["v(xdut.boost)"] = boost_wave(time)
     write(folder / "fall_0dbm_m8.txt", columns, device_columns(time, spikes(time, (1.1, 1.2, 1.0), 100e-9)))
     with pytest.raises(MeasureError, match="the I path is not running"):
         fall.main()

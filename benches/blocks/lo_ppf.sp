@@ -12,8 +12,8 @@ rsrc_n src_n lo_n 50
 vbias bias 0 {vdd-0.85}
 rbias bias vb_lo 1k
 
-* hold high keeps the feed pull-ups off, as once the reference runs
-xppf lo_p lo_n vb_lo vdd loi_p loi_n loq_p loq_n vdd 0 lo_ppf
+* hold and boost high keep the feed pull-ups off, as once the reference runs
+xppf lo_p lo_n vb_lo vdd feed_cm vdd loi_p loi_n loq_p loq_n vdd 0 lo_ppf
 
 * quads and loads with transconductor currents
 vdd vdd 0 {vdd}

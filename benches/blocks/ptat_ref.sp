@@ -10,8 +10,8 @@ ptat_ref start-up, bias levels and enable
 vdda vdda 0 pwl(0 0 100n {vdd})
 vena enpa 0 pwl(0 0 100n {vdd})
 rena enpa ena 1k
-xa vdda 0 ena cola cola cola cola vgba vblola holda ptat_ref
-xppfa 0 0 vblola holda loia_p loia_n loqa_p loqa_n vdda 0 lo_ppf
+xa vdda 0 ena cola cola cola cola vgba vblola holda fcma boosta ptat_ref
+xppfa 0 0 vblola holda fcma boosta loia_p loia_n loqa_p loqa_n vdda 0 lo_ppf
 xgmia 0 0 vgba cola cola 0 rf_gm
 xgmqa 0 0 vgba cola cola 0 rf_gm
 xrla vdda cola 0 rppd w=48u l=69.2u b=0
@@ -21,8 +21,8 @@ ila vblola 0 3u
 vddb vddb 0 pwl(0 0 10u {vdd})
 venb enpb 0 pwl(0 0 10u {vdd})
 renb enpb enb 1k
-xb vddb 0 enb colb colb colb colb vgbb vblolb holdb ptat_ref
-xppfb 0 0 vblolb holdb loib_p loib_n loqb_p loqb_n vddb 0 lo_ppf
+xb vddb 0 enb colb colb colb colb vgbb vblolb holdb fcmb boostb ptat_ref
+xppfb 0 0 vblolb holdb fcmb boostb loib_p loib_n loqb_p loqb_n vddb 0 lo_ppf
 xgmib 0 0 vgbb colb colb 0 rf_gm
 xgmqb 0 0 vgbb colb colb 0 rf_gm
 xrlb vddb colb 0 rppd w=48u l=69.2u b=0
@@ -34,8 +34,8 @@ ilb vblolb 0 3u
 vddc vddc 0 pwl(0 0 100n {vdd})
 venc enpc 0 pwl(0 0 2u 0 2.001u {vdd} 6.5u {vdd} 6.501u 0 8.5u 0 8.501u {vdd})
 renc enpc enc 1k
-xc vddc 0 enc colc colc colc colc vgbc vblolc holdc ptat_ref
-xppfc 0 0 vblolc holdc loic_p loic_n loqc_p loqc_n vddc 0 lo_ppf
+xc vddc 0 enc colc colc colc colc vgbc vblolc holdc fcmc boostc ptat_ref
+xppfc 0 0 vblolc holdc fcmc boostc loic_p loic_n loqc_p loqc_n vddc 0 lo_ppf
 xgmic 0 0 vgbc colc colc 0 rf_gm
 xgmqc 0 0 vgbc colc colc 0 rf_gm
 xrlc vddc colc 0 rppd w=48u l=69.2u b=0

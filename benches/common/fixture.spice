@@ -2,9 +2,8 @@
 
 * Newton's first iteration from zero ran a self-heating device of the
 * reference into NaN in two offset seeds of 20 and in the supply bench at
-* typical, and gmin stepping, source stepping and the transient's own
-* operating point then all started from NaN and failed. Each of those runs
-* found the running point when it went straight to gmin stepping.
+* typical, so it is skipped. The configurations then find the operating
+* point by a transient from zero (optran in their init).
 .option noopiter
 
 xdut vdd 0 en rf_p rf_n lo_p lo_n i_p i_n q_p q_n iqmixer

@@ -13,7 +13,7 @@ sensed common mode, a diode-connected npn13G2 each way across each output
 pair bounds the swing under strong RF, and an undervoltage detector lets the
 bases ride up with the collectors after a supply dip. So the quads keep their
 collector-emitter voltage under 1.4 V in every state that the benches rate:
-power-up, en edges, supply dips and up to 0 dBm of RF.
+power-up, en edges, supply dips, and RF up to 0 dBm and falling from it.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the page to design
 a receive channel from. It holds the ports and operating conditions, every
@@ -178,8 +178,8 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and
 
 | Block | Ports | What it does |
 |---|---|---|
-| ptat_ref | vdd vss en sense_ip sense_in sense_qp sense_qn vgb vb_lo hold | 1:24 delta-VBE reference with start-up, the transconductors' gate bias from a replica, vb_lo from the sensed collector common mode, and the hold signal |
-| lo_ppf | lo_p lo_n vb_lo hold loi_p loi_n loq_p loq_n vdd vss | LO coupling, two RC polyphase stages, and pull-ups on the LO feed while hold is low |
+| ptat_ref | vdd vss en sense_ip sense_in sense_qp sense_qn vgb vb_lo hold feed_cm boost | 1:24 delta-VBE reference with start-up, the transconductors' gate bias from a replica, vb_lo from the sensed collector common mode, the hold signal, and the comparator that drives boost |
+| lo_ppf | lo_p lo_n vb_lo hold feed_cm boost loi_p loi_n loq_p loq_n vdd vss | LO coupling, two RC polyphase stages, pull-ups on the LO feed while hold or boost is low, and the feed's common mode (feed_cm) |
 | rf_gm | rf_p rf_n vgb out_p out_n vss | RF coupling, degenerated sg13_hv NMOS pair with a 120 ohm tail resistor |
 | mixer_core | vdd vss ei_p ei_n eq_p eq_n loi_p loi_n loq_p loq_n i_p i_n q_p q_n | both npn13G2 switching quads (switch_quad) and their rppd loads (load), the drawn cell |
 
@@ -187,7 +187,15 @@ The reference keeps the quads safe in every state. Four 30 kohm resistors
 sense the common mode of the outputs, the level shift's 4 uA puts that node
 0.03 V below the collectors, and a PMOS follower copies it to vb_lo, which
 feeds the quad bases through the polyphase filter. The bases therefore follow
-the collectors whatever current the quads carry. The shift was 0.1 V until the
+the collectors whatever current the quads carry. The follower sinks hard but
+pulls up on 40 uA, which is too slow when strong RF falls and the collectors
+jump up by 0.3 to 0.5 V within 10 ns. For that a comparator in the reference
+watches the sensed common mode, which 0.5 pF across each sense resistor keeps
+within a nanosecond of the collectors, against feed_cm, the common mode of
+the LO feed nodes. When the sensed node stands about 20 mV higher, boost goes
+low and two small PMOS pull-ups lift the feed nodes directly, at up to
+0.5 mA, until the bases have caught up (doc/design_notes.rst, "Quads above
+1.4 V when strong RF falls"). At rest the comparator keeps them off. The shift was 0.1 V until the
 overdrive bench showed that a small shift and the output clamp together keep
 the quads under 1.4 V at 0 dBm of RF (doc/design_notes.rst, "Quads above
 1.4 V under strong RF"). While en is low, while the supply is under the
@@ -199,10 +207,12 @@ PMOS pull-ups from the LO feed nodes to vdd, W/L=100, which lift the LO feed
 and so the quad bases with the collectors through a ramp or a dip. hold
 starts at zero on its own 1 pF and is charged by two mirror units once the
 loop runs. The detector compares the reference's own VBE with a divider of
-the supply less a PTAT sink. The planted fault
-`tests/faults/detector_divider_swapped.patch` swaps the divider's two legs, so
-that the detector never trips, and the supply dips of the startup bench catch
-it through the vce_startup row. Each load cell holds its output clamp.
+the supply less a PTAT sink. The boost comparator lifts the feed on a
+returning supply as well, so the startup bench's dips pass even with the
+detector disabled. The planted fault `tests/faults/feed_pullups_on_boost.patch`
+gates the W/L=100 pull-ups by boost instead of hold, so that nothing lifts
+the feed through a supply ramp from zero, and the startup bench catches it
+through the vce_startup row. Each load cell holds its output clamp.
 
 ## Benches
 
@@ -218,7 +228,7 @@ its loads with no drop at any corner, while the supply current of a mixer with
 one path dead at fast_hot (1.75 mA) is above that of a whole one at slow_cold
 (1.57 mA).
 
-Three benches hold the quads' safe operating area. The conversion bench
+Four benches hold the quads' safe operating area. The conversion bench
 takes the peak collector-emitter voltage of every npn13G2 at 0 and +6 dBm LO
 with a small RF tone, in a strong-signal state (+6 dBm LO, RF at -8 dBm) and
 with en low, and prints the transconductor pairs' drain-source margin above
@@ -228,6 +238,12 @@ and at 2.48 GHz with the RF 20 MHz above, and steps the RF from -8 to -4 to
 operating point and after each step, then one 50 ns window a level. It prints
 vce_peak_v, vbc_peak_v and the supply current at each level, and the
 project's row vce_overdrive holds the peak to 1.4 V at every corner. The
+fall bench lets a 0 dBm RF signal fall linearly in 10 ns, the way it ends when
+a blocker stops or the LNA steps its gain: to -8 dBm at +6 and at 0 dBm LO
+(2.40 GHz) and to -40 dBm at +6 dBm LO (2.48 GHz). Each run holds 0 dBm from
+the operating point for 70 ns and goes on for 100 ns after the fall, and the
+project's row vce_fall holds the peak over every npn13G2 from 50 ns before
+the fall to its end to 1.4 V at every corner. The
 startup bench runs a 100 ns and a 10 us supply ramp, en falling and rising
 with en following vdd through 1 kohm, then supply dips to 1.5 V for 1 us with
 returns in 100, 150 and 300 ns and to 1.9 V with 20 ns edges, then a 125 mV
