@@ -590,9 +590,26 @@ filter as schematics, the core extracted, slow_cold) led to the final sizes:
      - 1.348 to 1.392 V over pair sizes of 10:20 to 20:30 um; at 1:1.5 the pull-ups conducted at rest, and a clamp that held boost near the pull-ups' threshold left them on as well
 
 The 20:35 um pair with 0.5 um length, an 80 uA tail, 6 um pull-ups and
-0.5 pF across each sense resistor went into the circuit. A
-falling common mode is still left to the follower, since the bases behind a
-falling collector only lower the collector-emitter voltage.
+0.5 pF across each sense resistor went into the circuit. In the CI run of
+commit caa020f the fall bench read 1.319 V at typical and 1.376 V at
+slow_cold, the worst corner, and 8 mismatch seeds at slow_cold read 1.367 to
+1.383 V (signoff sim). A falling common mode is still left to the follower,
+since the bases behind a falling collector only lower the collector-emitter
+voltage. The gain at typical read 10.19 dB in that run against 10.33 dB in
+the CI run of commit 2fd612b, before the repair; which of its parts lowered
+it was not isolated.
+
+With the comparator in, the fall bench's operating point failed at
+fast_hot: gmin stepping ran a VBIC thermal node into NaN, and source
+stepping and the transient that followed started from it. A short deck of
+the operating point alone failed at fast_hot in the plain run and in 5 of 6
+mismatch seeds, and in 5 or 6 of 6 seeds with the comparator's tail, its
+pull-ups or its sense capacitors left out, so no one part of it was the
+trigger. The circuit before the repair failed in 3 of the same 6 seeds. gmin
+factors of 2, 3 and 5 failed 4, 6 and 7 of 7 runs. A transient from zero
+with no stepping (optran 0 0 0 20n 1.5u 0), the way the circuit powers up,
+found all 7, so both configurations now set it in their init for every
+bench.
 
 The undervoltage detector had been the only thing that lifted the bases
 through a supply dip, and the planted fault that swapped its divider's legs

@@ -21,6 +21,20 @@ def test_noise_figure_follows_floor_and_gain():
     assert datasheet.dsb_noise_figure(floor_nv, 10.13) == pytest.approx(-3.0, abs=1e-9)
 
 
+def test_corner_table_gives_the_gain_from_the_source_beside_the_noise_figure():
+    states = {corner: {"idd_ma": 2.2, "idd_off_ua": 0.02, "gain_source_db": 6.5 + index} for index, corner in enumerate(datasheet.CORNERS)}
+    floors = {corner: {"floor_nv": 20.0} for corner in datasheet.CORNERS}
+    fits = {corner: {"c_in": 437e-15, "r_in": 662.0} for corner in datasheet.CORNERS}
+    lines = datasheet.corner_table(states, floors, fits)
+    header = [line.strip() for line in lines if line.strip().startswith(("* - Corner", "- "))][:8]
+    column = header.index("- Gain from the source's EMF, lower path (dB)")
+    for index, corner in enumerate(datasheet.CORNERS):
+        start = lines.index(f"   * - {corner}")
+        row = [line.strip() for line in lines[start:start + 8]]
+        assert row[column] == f"- {6.5 + index:.2f}"
+        assert row[column + 2] == f"- {datasheet.dsb_noise_figure(20.0, 6.5 + index):.1f}"
+
+
 @pytest.mark.parametrize("values", [[0.9, 1.389, 0.3], [1.389, 0.3, 0.9], [0.3, 0.9, 1.389]])
 def test_worst_of_an_upper_limit_is_the_largest_wherever_it_stands(values):
     assert datasheet.worst(values, {"max": 1.4}) == 1.389

@@ -38,9 +38,9 @@ main curves, the Verilog-A model and what was not run or not met.
 
 ## Results
 
-The figures come from three kinds of run on 2026-12-22, and every one says
-which. The extracted-core columns of the transistor rows are the CI run of
-commit 2fd612b (`bash .ci/run` in a fresh clone with an empty HOME, `signoff
+The figures come from three kinds of run, and every one says which. The
+extracted-core columns of the transistor rows are the CI run of commit
+caa020f on 2026-12-23 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff
 run` of both configurations, five corners, the mismatch seeds that the rows
 ask for). There the whole mixer is simulated with the drawn core from its
 extraction and the other blocks as schematics. signoff's table and
@@ -49,53 +49,65 @@ configuration is of kind models and names no netlist; the npn_count rows
 (85 npn13G2, of which the 40 dummies exist only in the drawn core's
 extraction) show that the extraction is what ran. The schematic column is
 `signoff sim ... --corner typical --samples 0 --schematic` of each bench at
-the tree of commit f9c6593, with every block as its schematic (the core
-without the wire loads it lost once drawn), before the overdrive windows and
-the frozen-point solves of 2fd612b. The model rows are the model bench of the
+the tree of commit f9c6593 on 2026-12-22, with every block as its schematic
+(the core without the wire loads it lost once drawn), before the overdrive
+windows, the frozen-point solves and the feed boost, and was not run again.
+The model rows are the model bench of the
 same CI run. The worst column is the worst over the five corners, with its
 corner.
 
 | Row | Limit | Schematic, typical | Extracted core, typical | Extracted core, worst | Bench |
 |---|---|---|---|---|---|
-| Image rejection of I + jQ (function_typical, function) | at least 25 dB | 41.8 dB | 42.5 dB | 42.5 dB (typical) | function |
-| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.53 dB | 10.33 dB | 10.04 dB (slow_hot) | conversion |
+| Image rejection of I + jQ (function_typical, function) | at least 25 dB | 41.8 dB | 42.6 dB | 42.6 dB (typical) | function |
+| Conversion gain, rf pins to each output, 20 MHz offset | at least 8 dB | 10.53 dB | 10.19 dB | 9.84 dB (slow_hot) | conversion |
 | Gain at 0 dBm LO against +6 dBm LO | at most 1 dB | 0.15 dB | 0.17 dB | 0.19 dB (fast_cold) | conversion |
 | I/Q gain imbalance, 2.40 to 2.48 GHz | at most 0.8 dB | 0.013 dB | 0.006 dB | 0.006 dB (typical) | quadrature |
-| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.95 deg | 0.95 deg | 0.95 deg (typical) | quadrature |
-| Output DC offset, mean and 3 sigma of 20 seeds (offset_i, offset_q) | within 20 mV | not run | I 11.6 mV, Q 16.2 mV | typical only | offset |
-| Flicker corner, no mismatch (estimate) | at most 100 kHz, stretch 30 kHz | 0.53 kHz | 0.53 kHz | 1.26 kHz (slow_hot) | flicker |
-| Flicker corner, mean and 3 sigma of 5 seeds (own rows, estimate) | at most 100 kHz, stretch 30 kHz | not run | slow_hot only | I 2.71 kHz, Q 5.70 kHz (slow_hot) | flicker |
-| Supply current | at most 3.2 mA | 2.16 mA | 2.16 mA | typical only | supply |
-| Supply current, mean and 3 sigma of 20 seeds (own row) | at most 3.2 mA | not run | 2.44 mA | typical only | offset |
-| Collector-emitter voltage of every npn13G2: 0 and +6 dBm LO, strong RF (-8 dBm), en low (vce) | at most 1.4 V | 1.229 V | 1.229 V | 1.282 V (slow_cold) | conversion |
-| Collector-emitter voltage of every npn13G2, +6 dBm LO, RF at -8, -4 and 0 dBm, 2.40 and 2.48 GHz (own row vce_overdrive) | at most 1.4 V | 1.273 V | 1.275 V | 1.328 V (fast_cold) | overdrive |
-| Collector-emitter voltage of every npn13G2 over ramps, en edges, dips and a step (vce_startup) | at most 1.4 V | 1.065 V | 1.008 V | 1.091 V (slow_cold) | startup |
-| Input 1 dB compression point (stretch) | -18 dBm or better | -11.47 dBm | -11.60 dBm | -13.37 dBm (slow_cold) | compression |
-| Start-up after a supply ramp or an en edge | at most 1000 ns | 603 ns | 603 ns | 758 ns (slow_hot) | startup |
-| Model gain against the transistors (model_gain) | within 0.5 dB | not run | 0.084 dB | 0.086 dB (slow_cold) | model |
-| Model gain, lower path (own row model_gain_min) | at least 8 dB | not run | 10.25 dB | 10.03 dB (slow_hot) | model |
+| I/Q phase error, 2.40 to 2.48 GHz | at most 3 deg | 0.95 deg | 0.94 deg | 0.94 deg (typical) | quadrature |
+| Output DC offset, mean and 3 sigma of 20 seeds (offset_i, offset_q) | within 20 mV | not run | I 14.5 mV, Q 13.6 mV | typical only | offset |
+| Flicker corner, no mismatch (estimate) | at most 100 kHz, stretch 30 kHz | 0.53 kHz | 0.53 kHz | 1.22 kHz (slow_hot) | flicker |
+| Flicker corner, mean and 3 sigma of 5 seeds (own rows, estimate) | at most 100 kHz, stretch 30 kHz | not run | slow_hot only | I 1.89 kHz, Q 2.36 kHz (slow_hot) | flicker |
+| Supply current | at most 3.2 mA | 2.16 mA | 2.24 mA | typical only | supply |
+| Supply current, mean and 3 sigma of 20 seeds (own row) | at most 3.2 mA | not run | 2.52 mA | typical only | offset |
+| Collector-emitter voltage of every npn13G2: 0 and +6 dBm LO, strong RF (-8 dBm), en low (vce) | at most 1.4 V | 1.229 V | 1.230 V | 1.282 V (slow_cold) | conversion |
+| Collector-emitter voltage of every npn13G2, +6 dBm LO, RF at -8, -4 and 0 dBm, 2.40 and 2.48 GHz (own row vce_overdrive) | at most 1.4 V | 1.273 V | 1.275 V | 1.329 V (fast_cold) | overdrive |
+| Collector-emitter voltage of every npn13G2, RF falling in 10 ns from 0 dBm to -8 dBm (+6 and 0 dBm LO) and to -40 dBm (own row vce_fall) | at most 1.4 V | not run | 1.319 V | 1.376 V (slow_cold) | fall |
+| Collector-emitter voltage of every npn13G2 over ramps, en edges, dips and a step (vce_startup) | at most 1.4 V | 1.065 V | 1.005 V | 1.089 V (slow_cold) | startup |
+| Input 1 dB compression point (stretch) | -18 dBm or better | -11.47 dBm | -11.58 dBm | -13.37 dBm (slow_cold) | compression |
+| Start-up after a supply ramp or an en edge | at most 1000 ns | 603 ns | 602 ns | 755 ns (slow_hot) | startup |
+| Model gain against the transistors (model_gain) | within 0.5 dB | not run | 0.255 dB | 0.255 dB (typical) | model |
+| Model gain, lower path (own row model_gain_min) | at least 8 dB | not run | 9.93 dB | 9.85 dB (slow_hot) | model |
 
 Both configurations ended SIGNOFF PASS in that run, and both planted
 circuit faults were caught. The core's own configuration,
 signoff/mixer_core.toml, gave zero DRC errors, an LVS match, and its vce row
-at 0.870 V (slow_cold) over the core's 76 npn13G2 (32 switches, 4 clamps and
+at 0.868 V (slow_cold) over the core's 76 npn13G2 (32 switches, 4 clamps and
 40 dummies), at 0 and +6 dBm LO and with en low.
 
 The collector-emitter figures are set by strong RF. At +6 dBm LO with the
-RF at 0 dBm available, the highest is 1.328 V at fast_cold (overdrive bench),
-72 mV under the limit, with the output clamps and the 0.03 V level shift in
-place. The strong-signal state of the conversion bench (-8 dBm) reads 1.282 V
-at slow_cold. The supply current rises with the RF, to 3.95 mA at fast_hot
-and 0 dBm. Over supply ramps, en edges, dips to 1.5 and 1.9 V and a 125 mV
-step the highest is 1.091 V (slow_cold).
+RF at 0 dBm available, the highest is 1.329 V at fast_cold (overdrive bench),
+with the output clamps and the 0.03 V level shift in place. When that RF
+falls in 10 ns, the highest is 1.376 V at slow_cold (fall bench, the fall to
+-40 dBm at 2.48 GHz), 24 mV under the limit, with the feed boost lifting the
+bases. Eight mismatch seeds of the fall bench at slow_cold read 1.367 to
+1.383 V, mean 1.374 V and sigma 5.3 mV, so 1.390 V at mean and 3 sigma
+(signoff sim, 2026-12-23, not a CI row). The strong-signal state of the
+conversion bench (-8 dBm) reads 1.282 V at slow_cold. The supply current
+rises with the RF, to 4.06 mA at fast_hot and 0 dBm. Over supply ramps, en
+edges, dips to 1.5 and 1.9 V and a 125 mV step the highest is 1.089 V
+(slow_cold).
+
+The model agrees with the transistors within 0.05 dB at four corners and by
+0.255 dB at typical, where the cause of the difference was not isolated
+(datasheet, What was not run or not met).
 
 With mismatch the flicker corner is quoted from the 20 seeds of
 `make flicker-seeds` as well (doc/flicker_seeds.rst, extracted core, made at
 an earlier commit and not run again): mean and 3 sigma 1.1 kHz at typical
 and 2.2 kHz at slow_hot. All flicker corners are estimates from .noise at
-frozen LO phases. The gain from the source's EMF (gain_source_db), the white
-floor, the rf pin admittance and the other secondary figures are in the
-datasheet, from `make datasheet` over the same CI run. Runs at the crossings of the ranges are in
+frozen LO phases. The gain from the source's EMF to each output (lower
+path), the white floor, the DSB noise figure estimate and the rf pin
+admittance are in the datasheet's table of figures at each corner, from
+`make datasheet` over the same CI run. Runs at the crossings of the ranges are in
 doc/crossings.rst.
 
 ![I and Q outputs at typical](doc/iq_outputs.png)
@@ -134,17 +146,22 @@ Both commands create `build/venv` and install the Python packages of
 since every bench simulates its extraction. Magic and KLayout are needed for
 that step. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, patch, python3-venv) and then runs
-`make test`. The CI run of commit 2fd612b took 165.4 CPU-minutes (9853 s
-user and 71 s system, `/usr/bin/time` around `bash .ci/run`) and 32 min 38 s
-on this 8-core machine, with an empty HOME in a fresh clone, and for its last
-ten minutes three other simulations shared the machine. That is over the
-project's aims of 150 CPU-minutes and 30 minutes, and the cost is still open.
-Read from the times of its run folders, the benches' shares were about 49
-CPU-minutes for flicker (10 runs), 25 for overdrive, 17 for model, 16 for
-conversion, 12 for quadrature, 8 for compression, 6 for offset, 4 for startup
-and 4 for function, with the two planted faults' reruns, the unit and layout
-tests and the core's configuration on top. The CI run of commit dfea01b,
-before the safe-operating-area repairs, took 71.7 CPU-minutes and 12 min 48 s.
+`make test`. The CI run of commit caa020f on 2026-12-23 took 478.4
+CPU-minutes (28532 s user and 170 s system, `/usr/bin/time` around `bash
+.ci/run`) and 77 min, with an empty HOME in a fresh clone on this 8-core
+machine and nothing else running. That is about three times the project's
+aim of 150 CPU-minutes, and a 2-core machine of this speed would not end
+inside CI's 120 minutes, so the cost is open (signoff/pending). Read from the
+times of its run folders, the benches' shares were about 122 CPU-minutes for
+flicker (10 runs), 62 for overdrive, 60 for fall, 54 for model, 38 for
+conversion, 31 for quadrature, 24 for compression, 16 for offset, 14 for
+startup and 10 for function, with the two planted faults' reruns (8 minutes
+of wall time), the unit and layout tests and the core's configuration on
+top. The CPU table below was measured on
+2026-12-22; startup and function at typical, run three at a time here on
+2026-12-23, took 286 s of user time against the table's 181 s, and 264 s on
+the circuit before the feed boost, so most of the difference lies in the
+machine and its load, not in the circuit.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` runs the flicker estimate at typical with its frozen
 instants as they are and moved by half a step, and fails unless the corners
@@ -252,11 +269,15 @@ each dip, refuses a step that cleared hold, and holds every npn13G2 to 1.4 V
 over all of it (vce_startup). Start-up on ramps of 100 us and 1 ms is the
 record `make slow-ramps` below.
 
-Every bench of the whole mixer includes `benches/common/fixture.spice`, which
-sends ngspice's operating point straight to gmin stepping (noopiter): a first
-Newton iteration from zero that ran a self-heating device into NaN failed the
-supply bench at typical and two offset seeds (doc/design_notes.rst,
-"Operating points that ran into NaN").
+Every operating point comes from a transient of 1.5 us from zero, as the
+circuit powers up, set by `optran` in the init of both configurations: once
+the feed boost was in, gmin and source stepping ran a self-heating device
+into NaN at fast_hot (doc/design_notes.rst, "Quads above 1.4 V when strong
+RF falls"). Every bench of the whole mixer includes
+`benches/common/fixture.spice`, which also skips ngspice's first Newton
+iteration from zero (noopiter), since that iteration ran a self-heating device
+into NaN in the supply bench at typical and in two offset seeds
+(doc/design_notes.rst, "Operating points that ran into NaN").
 
 ngspice has no periodic noise analysis, so the flicker corner is an estimate.
 The flicker bench runs a transient of the whole mixer, 10 ns of settling and
@@ -315,14 +336,18 @@ by half, because every frozen point then went through gmin stepping; the
 overdrive bench is new. The overdrive, flicker and model rows were measured
 again at commit 2fd612b (shorter overdrive settling, frozen points and block
 runs from transients), each run beside the CI run of that commit on the same
-machine, and their schematic column was not run again. The CI run itself is
-measured whole in the section on setup above.
+machine, and their schematic column was not run again. The fall row is this
+circuit (the tree of commit caa020f) on 2026-12-23, run beside five other
+simulations, and its CI column is read from the run folders of that
+commit's CI run. The CI run itself is measured whole in the section on
+setup above.
 
 | Bench | What it runs | Before, extracted core | After, extracted core | After, schematic | Runs in CI | CI, CPU-minutes at this load |
 |---|---|---|---|---|---|---|
 | function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 76 s | 88 s | 49 s | 5 | 7.3 |
 | conversion | 150 ns at 0 and +6 dBm LO, 100 ns of strong RF, 60 ns with en low | 284 s | 317 s | 196 s | 5 | 26.4 |
 | overdrive | +6 dBm LO at 2.40 and at 2.48 GHz, 210 ns each with the RF stepped from -8 to -4 to 0 dBm |  | 251 s (447 s with 260 ns) | 345 s with 260 ns | 5 | 20.9 |
+| fall | 0 dBm RF from the operating point, falling in 10 ns at 70 ns, 170 ns a run: to -8 dBm at +6 and at 0 dBm LO (2.40 GHz), to -40 dBm at +6 dBm LO (2.48 GHz) |  | 491 s |  | 5 | 59.6 |
 | quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 228 s | 245 s | 147 s | 5 | 20.4 |
 | offset | 54 ns with the RF idle | 30 s | 30 s |  | 21 (20 seeds) | 10.4 |
 | supply | 75 ns running and 75 ns with en low | 56 s | 69 s | 42 s | 1 | 1.2 |
@@ -377,8 +402,8 @@ third-order term from a sweep of one tone with the LO off. `make datasheet`
 fits the fall of the gain with LO power to the transistors at +6 dBm LO, and
 `make noise-spectrum` fits the noise to the flicker bench's estimate. The
 planted fault `tests/faults/coupling_cap_tenth.patch` draws the RF coupling
-capacitors a tenth of their size. The model's gain then falls to 7.04 dB
-at typical in the fault run of CI (commit 2fd612b, 6.60 to 7.29 dB over the
+capacitors a tenth of their size. The model's gain then falls to 6.83 dB
+at typical in the fault run of CI (commit caa020f, 6.47 to 7.05 dB over the
 corners), and the own row model_gain_min
 (the model's gain at least 8 dB at every corner) catches it.
 
@@ -435,7 +460,7 @@ Every wire that carries DC is sized for the largest current that any bench
 draws through it, against the kit's limits for 11 years at 105 C ("SG13G2
 Process Specification", section 2.15, Maximum Current Densities): 1 mA per um
 of Metal1, 2 mA per um of Metal2 to Metal4, 0.4 mA per via cut. The overdrive
-bench draws the most, up to 3.95 mA from vdd at fast_hot (the CI run in
+bench draws the most, up to 4.06 mA from vdd at fast_hot (the CI run in
 the results above), and the script sizes each net for a current above the
 largest it carries, writes each current once and derives each width from it:
 
