@@ -40,7 +40,7 @@ main curves, the Verilog-A model and what was not run or not met.
 
 The figures come from three kinds of run, and every one says which. The
 extracted-core columns of the transistor rows are the CI run of commit
-caa020f on 2026-12-23 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff
+b3f9bc5 on 2026-12-23 (`bash .ci/run` in a fresh clone with an empty HOME, `signoff
 run` of both configurations, five corners, the mismatch seeds that the rows
 ask for). There the whole mixer is simulated with the drawn core from its
 extraction and the other blocks as schematics. signoff's table and
@@ -90,7 +90,10 @@ falls in 10 ns, the highest is 1.376 V at slow_cold (fall bench, the fall to
 -40 dBm at 2.48 GHz), 24 mV under the limit, with the feed boost lifting the
 bases. Eight mismatch seeds of the fall bench at slow_cold read 1.367 to
 1.383 V, mean 1.374 V and sigma 5.3 mV, so 1.390 V at mean and 3 sigma
-(signoff sim, 2026-12-23, not a CI row). The strong-signal state of the
+(signoff sim, 2026-12-23, not a CI row). At the crossing
+slow_fastpass_cold_low, outside the sign-off's corners, 8 seeds give 1.411 V
+at mean and 3 sigma and one seed 1.402 V, over the limit; that repair is
+open (doc/crossings.rst, signoff/pending). The strong-signal state of the
 conversion bench (-8 dBm) reads 1.282 V at slow_cold. The supply current
 rises with the RF, to 4.06 mA at fast_hot and 0 dBm. Over supply ramps, en
 edges, dips to 1.5 and 1.9 V and a 125 mV step the highest is 1.089 V
@@ -146,22 +149,20 @@ Both commands create `build/venv` and install the Python packages of
 since every bench simulates its extraction. Magic and KLayout are needed for
 that step. On a fresh machine, `bash .ci/run` also
 installs the system packages (make, patch, python3-venv) and then runs
-`make test`. The CI run of commit caa020f on 2026-12-23 took 478.4
-CPU-minutes (28532 s user and 170 s system, `/usr/bin/time` around `bash
-.ci/run`) and 77 min, with an empty HOME in a fresh clone on this 8-core
-machine and nothing else running. That is about three times the project's
-aim of 150 CPU-minutes, and a 2-core machine of this speed would not end
-inside CI's 120 minutes, so the cost is open (signoff/pending). Read from the
-times of its run folders, the benches' shares were about 122 CPU-minutes for
-flicker (10 runs), 62 for overdrive, 60 for fall, 54 for model, 38 for
-conversion, 31 for quadrature, 24 for compression, 16 for offset, 14 for
-startup and 10 for function, with the two planted faults' reruns (8 minutes
-of wall time), the unit and layout tests and the core's configuration on
-top. The CPU table below was measured on
-2026-12-22; startup and function at typical, run three at a time here on
-2026-12-23, took 286 s of user time against the table's 181 s, and 264 s on
-the circuit before the feed boost, so most of the difference lies in the
-machine and its load, not in the circuit.
+`make test`. The CI run of commit b3f9bc5 on 2026-12-23 took 161.6
+CPU-minutes (9632 s user and 65 s system, `/usr/bin/time` around `bash
+.ci/run`) and 26 min 39 s, with an empty HOME in a fresh clone on this 8-core
+machine and nothing else running. That is inside the aim of 30 minutes and
+over the aim of 150 CPU-minutes, so the cost is open (signoff/pending). Read
+from the times of its run folders, the benches' shares were about 39
+CPU-minutes for flicker (10 runs), 20 for fall, 19 for model, 19 for
+overdrive, 13 for conversion, 11 for quadrature, 8 for compression, 5 for
+offset (20 seeds), 5 for startup and 3 for function, 12 for the two planted
+faults' reruns, with the unit and layout tests and the core's configuration
+on top. The same simulations took 478.4 CPU-minutes and 77 min in the CI run
+of commit caa020f earlier that day on a machine of the same kind, so a
+machine's speed can differ threefold, and the CPU table below is for
+comparing benches with each other.
 One bench at one corner, while designing: `make sim BENCH=offset CORNER=slow_hot`.
 `make flicker-shift` runs the flicker estimate at typical with its frozen
 instants as they are and moved by half a step, and fails unless the corners
@@ -338,8 +339,8 @@ again at commit 2fd612b (shorter overdrive settling, frozen points and block
 runs from transients), each run beside the CI run of that commit on the same
 machine, and their schematic column was not run again. The fall row is this
 circuit (the tree of commit caa020f) on 2026-12-23, run beside five other
-simulations, and its CI column is read from the run folders of that
-commit's CI run. The CI run itself is measured whole in the section on
+simulations, and its CI column is read from the run folders of the CI run
+of commit b3f9bc5. The CI run itself is measured whole in the section on
 setup above.
 
 | Bench | What it runs | Before, extracted core | After, extracted core | After, schematic | Runs in CI | CI, CPU-minutes at this load |
@@ -347,7 +348,7 @@ setup above.
 | function | 150 ns, LO 0 dBm at 2.44 GHz, RF -40 dBm 20 MHz above | 76 s | 88 s | 49 s | 5 | 7.3 |
 | conversion | 150 ns at 0 and +6 dBm LO, 100 ns of strong RF, 60 ns with en low | 284 s | 317 s | 196 s | 5 | 26.4 |
 | overdrive | +6 dBm LO at 2.40 and at 2.48 GHz, 210 ns each with the RF stepped from -8 to -4 to 0 dBm |  | 251 s (447 s with 260 ns) | 345 s with 260 ns | 5 | 20.9 |
-| fall | 0 dBm RF from the operating point, falling in 10 ns at 70 ns, 170 ns a run: to -8 dBm at +6 and at 0 dBm LO (2.40 GHz), to -40 dBm at +6 dBm LO (2.48 GHz) |  | 491 s |  | 5 | 59.6 |
+| fall | 0 dBm RF from the operating point, falling in 10 ns at 70 ns, 170 ns a run: to -8 dBm at +6 and at 0 dBm LO (2.40 GHz), to -40 dBm at +6 dBm LO (2.48 GHz) |  | 491 s |  | 5 | 19.8 |
 | quadrature | 150 ns at each of 2.40, 2.44 and 2.48 GHz | 228 s | 245 s | 147 s | 5 | 20.4 |
 | offset | 54 ns with the RF idle | 30 s | 30 s |  | 21 (20 seeds) | 10.4 |
 | supply | 75 ns running and 75 ns with en low | 56 s | 69 s | 42 s | 1 | 1.2 |
@@ -403,7 +404,7 @@ fits the fall of the gain with LO power to the transistors at +6 dBm LO, and
 `make noise-spectrum` fits the noise to the flicker bench's estimate. The
 planted fault `tests/faults/coupling_cap_tenth.patch` draws the RF coupling
 capacitors a tenth of their size. The model's gain then falls to 6.83 dB
-at typical in the fault run of CI (commit caa020f, 6.47 to 7.05 dB over the
+at typical in the fault run of CI (commit b3f9bc5, 6.47 to 7.05 dB over the
 corners), and the own row model_gain_min
 (the model's gain at least 8 dB at every corner) catches it.
 
