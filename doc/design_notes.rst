@@ -623,12 +623,8 @@ supply ramp catches it with 2.22 to 2.37 V (typical, slow_cold, fast_cold).
 The fall with mismatch at the crossing slow_fastpass_cold_low
 --------------------------------------------------------------
 
-The fall bench at the crossing slow_fastpass_cold_low (slow MOS and
-npn13G2, fast rppd and cap_cmim, 2.375 V, -20 C) reads 1.391 V without
-mismatch, 15 mV above slow_cold, and 8 mismatch seeds read 1.378 to 1.402 V,
-1.411 V at mean and 3 sigma (signoff sim, commit b3f9bc5). Seed 6 passes
-the 1.4 V limit in the fall to -40 dBm at 2.48 GHz, so the feed boost does
-not hold at 3 sigma there. The cause was not analysed: which of the fast
-resistors or capacitors lowers the margin, and whether seed 6 moves the
-comparator's threshold or the quads, was not run. The repair is open
-(vce_fall_crossing in signoff/pending).
+At the crossing slow_fastpass_cold_low (slow MOS and npn13G2, fast rppd
+and cap_cmim, 2.375 V, -20 C) one of 8 mismatch seeds of the fall bench
+passes 1.4 V, so the feed boost does not hold at 3 sigma there; the seeds'
+figures are in doc/crossings.rst. The cause was not analysed and no fix has
+been tried; the row vce_fall_crossing in signoff/pending holds it open.
